@@ -1,0 +1,46 @@
+# Sutmix: downconversion mixer with offset trim on IHP SG13G2
+
+PYTHON ?= .venv/bin/python
+export PYTHONPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+include rtl/Makefile.inc
+
+.PHONY: all gmid typ trim blocks test pytest signoff netlists review review-r1 clean
+
+all: rtl netlists
+
+netlists: spice/sutmix_dac.sp
+
+spice/sutmix_dac.sp: spice/sutmix_dac.py
+	$(PYTHON) $<
+
+gmid:
+	$(PYTHON) -m sutmix.gmid --out build/gmid --plot doc/gmid.png
+
+typ: all
+	$(PYTHON) -m sutmix.typ
+
+trim: all
+	$(PYTHON) -m sutmix.trim --dir build/trim/tt --corner tt_1v20_27c
+
+blocks: all
+	$(PYTHON) -m sutmix.blocks --corner tt_1v20_27c
+
+review: all
+	$(PYTHON) -m sutmix.review r2 r7
+
+review-r1: all
+	$(PYTHON) -m sutmix.review r1 --jobs 4
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* lo_leak: LO at the IF output with the RF input at bias
+.param lo_amp=0.4 rf_amp=0 rf2_amp=0
+.include $ROOT/bench/sutmix_tb.inc
+vdd vdd 0 {vdd}
+
+* trim at mid-scale, search idle
+vc4 c4 0 {vdd}
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+vtrim trim_en 0 0
+vclk cmp_clk 0 0
+
+.control
+save v(ifp) v(ifn)
+tran 5p 40n 20n 5p
+linearize v(ifp) v(ifn)
+wrdata lo_leak.txt v(ifp) v(ifn)
+.endc
+.end

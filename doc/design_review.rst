@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan.
+They worked concrete cases through it and reported only faults they could show. The table keeps each finding,
+what was changed, and which test or run now covers it. A second round of cases, also found by reading the plan,
+follows as S1 to S3. Runs named "now" exist in this release. Runs named "with the corners" come with the
+release that closes corners and mismatch and draws the core, and are listed in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A sign-only search stops up to a whole step (1.40 mV) from zero. A raw offset of +0.6 mV ends at code 15
+       with +1.3 mV left, which leaves 4.1 mV of residual before the comparator is counted.
+     - risks trim_residual, trim_held
+     - One extra DAC unit on the N side while ``trim_en`` is high moves the decision point by half a step
+       (``sutmix_dac``, cell ``xhu0``).
+     - Now: ``make review-r1``, the trim at typical without mismatch, with a bench current into ifp moving the raw
+       offset over two steps in 0.2 mV increments; every residual is printed. Results are in the README.
+   * - R2
+     - The comparator budget counted the input pair only. Small latch devices and kickback onto a small low-pass
+       capacitance push the residual to 5.7 mV to 7.2 mV.
+     - risks trim_residual, trim_held
+     - The comparator as a whole is held to 1.0 mV sigma: latch devices of at least 6 um2, the low-pass
+       capacitance at least three times the comparator's input capacitance.
+     - Now: ``bench/comp_ramp.sp`` with eight samples at typical, and ``make review`` runs the comparator through
+       the real ``sutmix_lpf`` with a slow ramp. With the corners: the same bench on 24 samples.
+   * - R3
+     - The DAC's 15 to 16 carry and the mirror chain from ``ibias`` to the unit had no mismatch share. Weak-inversion
+       mirrors at -40 C give 3.5% to 5% a stage, outside the step window.
+     - risks trim_lsb, trim_range
+     - Every mirror of the chain is in strong inversion with long L (the DAC unit is 0.6/10 um at gm/ID near 5).
+       Each DAC unit is its own instance, so each draws its own mismatch.
+     - Now: the ``dac`` bench prints ``step_15_16_mv`` with ``range_mv`` and ``lsb_mv``, six samples at every
+       corner in sign-off.
+   * - R4
+     - A trim run did not fit the CI time, and the held points were extra transients.
+     - blocks landing on a 2-core machine
+     - The low-pass is switched in by ``trim_en`` only during the search, so tau can be 4 ns. The held points run in
+       the same ngspice session, one transient a temperature with a stepped supply. Trim rows take six samples.
+     - Now: each bench's CPU time at typical is in the README. With the corners: a whole ``signoff run -j 2``.
+   * - R5
+     - The ``vgsw`` replica is the tallest stack. At slow, cold and 1.08 V the PMOS that feeds it keeps 0.07 V and
+       V_X sags. The LO buffer at 1.5 mA gives too little swing at the gates.
+     - risks gain, compression at ss_1v08_m40c
+     - Wide switches (64 um, 5.5 uA/um at the crossing) keep ``vgsw`` low, and the PMOS that feeds the replica runs
+       at gm/ID near 15 from its own gate line. The LO buffer has up to 2.0 mA.
+     - Now: the operating point at ss_1v08_m40c gives vgsw = 0.848 V with the feed PMOS at VSD 0.232 V against a
+       Vdsat of 0.118 V, and V_X = 0.258 V. The LO buffer bench prints the swing at the quad gates. With the
+       corners: the same print at both crossings.
+   * - R6
+     - At 1.08 V the on switch is in triode through much of the LO peak at 100 mV input, costing 0.65 dB of gain,
+       0.2 dB of compression and 7% of the trim step.
+     - risks compression, trim_range at ss_1v08_m40c
+     - PMOS bleed of 0.3 mA a side into the quad's sources lowers the load drop to 0.32 V.
+     - Now: ``compress``, ``conv`` and ``dac`` at ss_1v08_m40c in sign-off. With the corners: the slow, hot
+       crossing and a print of the lowest on-switch Vds.
+   * - R7
+     - A 2 pF RF coupler against the 0.35 pF gate costs 1.4 dB and puts the typical gain near the 7 dB limit.
+     - risks gain_typ
+     - The coupler is 4.0 pF (cap_cmim 52 x 52 um), W comes from the gm/ID table.
+     - Now: ``make review`` runs ``bench/rf_input.sp`` (an ``.ac`` of the input network) at each corner, and
+       ``conv`` runs at tt and ff_1v32_105c in sign-off.
+   * - R8
+     - After the operating point the switch pairs sit as DC pairs and the quad-gate couplers shift when the LO
+       starts, so early decisions can come before the circuit settles.
+     - risks trim_residual
+     - The search starts after 50 ns of settling, the quad-gate bias RC is at most 5 ns (3.3 ns as built), and the
+       code is 10000 from the operating point on.
+     - Now: the ``trim`` bench prints the low-pass output just before the first strobe (``before_strobe_mv``) and
+       the residual after the search.
+   * - S1
+     - Gain and flatness are binding on the extracted core, but the plan had no kind analog configuration and no
+       extraction, so a schematic ``conv`` could pass while the drawn core misses 5 dB at the fast, hot corner.
+     - risks gain, if_flatness
+     - The core is to be drawn with DRC, LVS and extraction in a kind analog configuration, and ``conv`` is then to
+       run the whole mixer around the extracted core at all three corners.
+     - Not built yet. The layout stands in ``signoff/pending``, and every gain figure of this release says
+       schematic.
+   * - S2
+     - The plan's 1:50 replica is so small that its own mismatch moves every quad and load current together, and
+       the headroom at slow, cold and 1.08 V goes with it. No mismatch row looked at compression.
+     - risks compression at ss_1v08_m40c
+     - The replica runs at 1:5 (24 um, 200 uA). An operating point at ss_1v08_m40c, quad held, on eight mismatch
+       samples gave 2.088 mA mean, 0.027 mA sigma of transconductor current at 1:5, against 3.229 mA mean and
+       0.140 mA sigma with a 2.4 um replica at 1:50. The 1:50 replica also carries a 55% systematic error from its
+       narrow finger, which drops the IF common mode to 0.41 V.
+     - Now: the own row ``compression_mismatch`` (compress on four samples at ss_1v08_m40c) in sign-off.
+   * - S3
+     - ``load`` and ``start`` were not defined as pulses or levels. A one-clock load pulse could be lost when load
+       falls, and a start held high could restart the search.
+     - risks trim_held in the field
+     - ``load`` is sampled on clk and its code is kept afterwards. Only a rising edge of ``start`` begins a search,
+       and ``done`` stays high until the next start.
+     - Now: the logic testbench checks a one-cycle load, a start held for 40 cycles and ``done`` (row
+       ``logic_bench``), and the ``trim`` bench restores the found code with a one-cycle load pulse before the held
+       runs.

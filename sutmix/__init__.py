@@ -1,0 +1,1 @@
+"""Sutmix design scripts: ngspice runs, measurements and the behavioural model."""

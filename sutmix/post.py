@@ -1,0 +1,107 @@
+"""Figures of the plain benches, from what their decks wrote into the run folder."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from sutmix import measure
+
+LO_HZ = 2.35e9
+RF_HZ = 2.45e9
+RF2_HZ = 2.55e9
+IF_HZ = 100e6
+IF2_HZ = 200e6
+
+
+def differential(record, plus, minus):
+    time, high = record[plus]
+    _, low = record[minus]
+    return time, high - low
+
+
+def whole(time, value):
+    """The record less its last sample, so that the window holds whole periods."""
+    return time[:-1], value[:-1]
+
+
+def conversion(record, rf_hz, if_hz):
+    time, output = whole(*differential(record, "ifp", "ifn"))
+    _, stimulus = whole(*differential(record, "rfp", "rfn"))
+    return measure.gain_db(measure.tone(time, output, if_hz), measure.tone(time, stimulus, rf_hz))
+
+
+def conv(folder):
+    record = measure.read_wrdata(folder / "conv.txt", ["ifp", "ifn", "rfp", "rfn", "vdd", "idd"])
+    gain = conversion(record, RF_HZ, IF_HZ)
+    gain_200 = conversion(record, RF2_HZ, IF2_HZ)
+    time, supply = whole(*record["vdd"])
+    _, current = whole(*record["idd"])
+    power = measure.mean(time, -supply * current)
+    return {"gain_db": gain, "flatness_db": abs(gain_200 - gain), "gain_200_db": gain_200, "power_mw": power * 1e3}
+
+
+def compress(folder):
+    names = ["ifp", "ifn", "rfp", "rfn"]
+    small = conversion(measure.read_wrdata(folder / "small.txt", names), RF_HZ, IF_HZ)
+    large = conversion(measure.read_wrdata(folder / "large.txt", names), RF_HZ, IF_HZ)
+    return {"gain_small_db": small, "gain_large_db": large, "gain_change_db": abs(large - small)}
+
+
+def lo_leak(folder):
+    record = measure.read_wrdata(folder / "lo_leak.txt", ["ifp", "ifn"])
+    time, output = whole(*differential(record, "ifp", "ifn"))
+    return {"lo_mv": measure.tone(time, output, LO_HZ) * 1e3, "if_offset_mv": measure.mean(time, output) * 1e3}
+
+
+DAC_WINDOWS_NS = {0: (15, 35), 15: (40, 60), 16: (65, 85), 31: (90, 110)}
+
+
+def dac(folder):
+    record = measure.read_wrdata(folder / "dac.txt", ["ifp", "ifn"])
+    time, output = differential(record, "ifp", "ifn")
+    levels = {code: measure.mean(*measure.window(time, output, start * 1e-9, stop * 1e-9))
+              for code, (start, stop) in DAC_WINDOWS_NS.items()}
+    middle = (levels[15] + levels[16]) / 2
+    reach = min(abs(levels[0] - middle), abs(levels[31] - middle))
+    return {"range_mv": reach * 1e3, "lsb_mv": abs(levels[31] - levels[0]) / 31 * 1e3,
+            "step_15_16_mv": abs(levels[16] - levels[15]) * 1e3, "code0_mv": levels[0] * 1e3,
+            "code31_mv": levels[31] * 1e3}
+
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 100.0
+REFERENCE_KELVIN = 290.0
+
+
+def noise(folder, temp_c):
+    """DSB estimate: excess noise of the held quad, scaled by pi^2/8 for commutation with both sidebands."""
+    source = 4 * BOLTZMANN * (temp_c + 273.15) * SOURCE_OHM
+    reference = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM
+    factors = []
+    for state in ("a", "b"):
+        record = measure.read_wrdata(folder / f"noise_{state}.txt", ["inoise", "onoise"], least_rows=1)
+        density = record["inoise"][1][0]
+        if not density > 0:
+            raise measure.MeasurementError(f"noise_{state}.txt: input noise {density}")
+        factors.append(1 + (density ** 2 - source) / reference)
+    held = sum(factors) / len(factors)
+    dsb = 1 + (held - 1) * math.pi ** 2 / 8
+    return {"nf_held_db": 10 * math.log10(held), "nf_dsb_db": 10 * math.log10(dsb)}
+
+
+BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m sutmix.post {'|'.join(BENCHES)}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    bench = BENCHES[arguments[0]]
+    found = bench(folder, float(os.environ["SIGNOFF_TEMP"])) if bench is noise else bench(folder)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

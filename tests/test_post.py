@@ -1,0 +1,78 @@
+import math
+
+import numpy as np
+import pytest
+
+from sutmix import measure, post
+
+STEP = 5e-12
+
+
+def write(path, columns, time):
+    table = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(path, table)
+
+
+def conv_record(path, if_100, if_200, rf_amp=1e-3, supply=1.2, current=-4e-3):
+    time = np.arange(20e-9, 40e-9 + STEP / 2, STEP)
+    output = if_100 * np.cos(2 * np.pi * 100e6 * time) + if_200 * np.sin(2 * np.pi * 200e6 * time)
+    stimulus = rf_amp * (np.sin(2 * np.pi * 2.45e9 * time) + np.sin(2 * np.pi * 2.55e9 * time))
+    write(path, [0.9 + output / 2, 0.9 - output / 2, stimulus / 2, -stimulus / 2,
+                 np.full_like(time, supply), np.full_like(time, current)], time)
+
+
+def test_conv_gain_flatness_and_power(tmp_path):
+    conv_record(tmp_path / "conv.txt", if_100=2.5e-3, if_200=2.0e-3)
+    found = post.conv(tmp_path)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(2.5), abs=1e-3)
+    assert found["flatness_db"] == pytest.approx(20 * math.log10(2.5 / 2.0), abs=1e-3)
+    assert found["power_mw"] == pytest.approx(4.8, rel=1e-6)
+
+
+def test_conv_flatness_is_a_magnitude_in_both_orders(tmp_path):
+    conv_record(tmp_path / "conv.txt", if_100=2.0e-3, if_200=2.5e-3)
+    assert post.conv(tmp_path)["flatness_db"] == pytest.approx(20 * math.log10(2.5 / 2.0), abs=1e-3)
+
+
+def test_conv_fails_without_its_record(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        post.conv(tmp_path)
+
+
+def dac_record(path, levels):
+    time = np.arange(15e-9, 110e-9 + STEP / 2, STEP)
+    output = np.zeros_like(time)
+    for code, (start, stop) in post.DAC_WINDOWS_NS.items():
+        output[(time >= (start - 5) * 1e-9) & (time < stop * 1e-9 + STEP / 2)] = levels[code]
+    write(path, [0.9 + output / 2, 0.9 - output / 2], time)
+
+
+def test_dac_reach_takes_the_smaller_side(tmp_path):
+    dac_record(tmp_path / "dac.txt", {0: 22e-3, 15: 0.7e-3, 16: -0.7e-3, 31: -20e-3})
+    found = post.dac(tmp_path)
+    assert found["range_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert found["lsb_mv"] == pytest.approx(42 / 31, abs=1e-6)
+    assert found["step_15_16_mv"] == pytest.approx(1.4, abs=1e-6)
+
+
+def test_dac_reach_takes_the_smaller_side_the_other_way(tmp_path):
+    dac_record(tmp_path / "dac.txt", {0: 20e-3, 15: 0.7e-3, 16: -0.7e-3, 31: -22e-3})
+    assert post.dac(tmp_path)["range_mv"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_noise_figure_of_a_noiseless_amplifier_is_zero_db(tmp_path):
+    source = 4 * post.BOLTZMANN * 300.15 * post.SOURCE_OHM
+    for state in ("a", "b"):
+        (tmp_path / f"noise_{state}.txt").write_text(f" 1e8 {math.sqrt(source):.10e} 1e8 1e-8\n")
+    assert post.noise(tmp_path, 27.0)["nf_dsb_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_noise_figure_scales_the_held_excess_for_commutation(tmp_path):
+    source = 4 * post.BOLTZMANN * 300.15 * post.SOURCE_OHM
+    reference = 4 * post.BOLTZMANN * 290.0 * post.SOURCE_OHM
+    for state, excess in (("a", 1.0), ("b", 3.0)):
+        density = math.sqrt(source + excess * reference)
+        (tmp_path / f"noise_{state}.txt").write_text(f" 1e8 {density:.10e} 1e8 1e-8\n")
+    found = post.noise(tmp_path, 27.0)
+    assert found["nf_held_db"] == pytest.approx(10 * math.log10(3.0), abs=1e-6)
+    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + 2.0 * math.pi ** 2 / 8), abs=1e-6)

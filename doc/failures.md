@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure met while building this release, with its cause and the fix that went in.
+
+## Bleed carried 5 uA instead of 300 uA
+The first operating point showed the bleed PMOS at 4.6 uA and the IF common mode 0.12 V low. The PMOS reference
+diode in `sutmix_bias` sat on an internal net (`nbp`), so the `vbp` port floated. The diode now sits on `vbp`.
+
+## Conversion gain of 40 dB
+The first `conv` run printed 40.6 dB at 100 MHz and 8.2 dB at 200 MHz. An ngspice source takes one `sin()`, and
+the second tone written on the same line silently replaced the first, so the 2.45 GHz stimulus was absent. Each
+tone now has its own source in series (`bench/sutmix_tb.inc`).
+
+## Trim step 10% below 2 I RL
+With 13 reference units (1.54 uA a unit) the `dac` bench gave 1.253 mV a step at typical and a reach of 19.3 mV,
+against the 20 mV row. With the LO on, the quad's short switches (L = 0.13 um) have a low output resistance, and
+the effective load is near 410 ohm, not 450. Moving the switches to L = 0.2 um changed the step by less than 1%,
+so the switches stay short for speed and the DAC unit was raised instead. With 12 units the slow corner still
+gave 19.88 mV (1.29 mV a step), so the reference is now 40 uA over 23 units (1.74 uA a unit), which gave
+1.345 mV at ss_1v08_m40c and 1.460 mV at ff_1v32_105c in `sutmix/post.py dac` runs of the schematic.
+
+## Included files did not see $ROOT
+`.include $ROOT/...` inside `bench/sutmix_tb.inc` stopped ngspice with "Cannot read environmental variable
+ROOT", because `$ROOT` is replaced only in the deck itself. Includes inside included files are now written
+relative to the project root, which ngspice finds on its `sourcepath`.
+
+## Temperature lost on reset
+In the trim deck, `option temp=-40` followed by `reset` ran the next transient at 27 C, because `reset` reloads
+the circuit with its own `.temp`. The option is now set after `reset`.
+
+## ">" in a control expression
+`let x = v(c4)[n] > 0.6` failed with "ambiguous output redirect", since `>` redirects output in the ngspice
+control language. The comparison is written with `gt`.
+
+## Code 00000 at the operating point
+d_cosim drives every output low until the first time step, so the DAC saw code 00000 at the operating point,
+against the preset 10000. Bit 4 leaves the cosimulated wrapper inverted and is inverted back by a kit
+`sg13g2_inv_1`, so the DAC sees 10000 from t = 0.
+
+## Missing compiled logic went unnoticed
+When `build/rtl/sutmix_trim.vvp` was missing, ngspice only printed "Unable to open input file" and ran on with
+every logic output low. `sutmix.ngspice.run` now treats that message as a failed run, and `sutmix.trim` checks
+for the file before it starts.
+
+## LO swing spread across corners
+The first LO buffer (330 ohm loads, input bias at vdd - 0.12 V) gave 497, 528 and 447 mV peak differential at
+tt, ss and ff with an ideal 20 uA tail reference. The full rppd corner showed in the swing and 105 C cost another
+5%. The loads went to 380 ohm, the tail to 94 units, and the input bias to vdd - 0.24 V. The tail then runs short
+of headroom at ss_1v08_m40c (about 15% low in current), which holds the slow swing below 600 mV.
+
+## The plan's 1:50 replica
+A 2.4 um replica of the 120 um transconductor, built to check the second review's case S2, carried 3.24 mA
+against 2.10 mA with the 1:5 replica at ss_1v08_m40c, because its single narrow finger does not match the
+12 um fingers. Its mismatch was also five times larger. The replica is 24 um in two 12 um fingers.
