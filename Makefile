@@ -5,18 +5,27 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+.DEFAULT_GOAL := all
+
 include rtl/Makefile.inc
 
-.PHONY: all gmid typ trim blocks test pytest signoff netlists review review-r1 clean
+.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 clean
 
-all: rtl netlists
+all: venv rtl netlists
+
+venv: .venv/installed
+
+.venv/installed:
+	python3 -m venv .venv
+	PIP_NO_CACHE_DIR=1 .venv/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib gdstk pytest
+	touch $@
 
 netlists: spice/sutmix_dac.sp
 
 spice/sutmix_dac.sp: spice/sutmix_dac.py
 	$(PYTHON) $<
 
-gmid:
+gmid: venv
 	$(PYTHON) -m sutmix.gmid --out build/gmid --plot doc/gmid.png
 
 typ: all
@@ -27,6 +36,9 @@ trim: all
 
 blocks: all
 	$(PYTHON) -m sutmix.blocks --corner tt_1v20_27c
+
+cputime: all
+	$(PYTHON) -m sutmix.cputime
 
 review: all
 	$(PYTHON) -m sutmix.review r2 r7

@@ -63,7 +63,7 @@ let kick_cm_mv = abs(kick_cm_min)*1e3
 let iavg_ua = supply_avg*1e6
 print threshold_mv threshold_fall_mv kick_uv kick_cm_mv iavg_ua
 
-* 1 mV decision about the measured threshold
+* decision 1 mV above the measured threshold
 let center = (rise_input + fall_input)/2
 alterparam sweep = 0
 alterparam offset = $&center

@@ -34,6 +34,11 @@ def corners():
     return {entry["name"]: Corner(**{key: entry[key] for key in entry}) for entry in table["corner"]}
 
 
+def options():
+    """The simulator options of the sign-off configuration, so our own runs match its runs."""
+    return tomllib.loads((ROOT / "signoff" / "sutmix.toml").read_text()).get("spice", {}).get("options", "")
+
+
 def header(corner, seed=None, vdd=None, temp=None):
     end = "_mismatch" if seed else ""
     diode = corner.process if corner.process in ("ss", "ff") else "tt"
@@ -45,7 +50,7 @@ def header(corner, seed=None, vdd=None, temp=None):
         f".lib {MODELS}/cornerHBT.lib hbt_{corner.hbt}{end}",
         f".lib {MODELS}/cornerDIO.lib dio_{diode}",
         f".include {STDCELLS}",
-        f".option seed={seed or 1}",
+        f".option seed={seed or 1} {options()}",
         f".temp {corner.temp if temp is None else temp}",
         f".param vdd={corner.vdd if vdd is None else vdd}",
     ]

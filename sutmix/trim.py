@@ -40,7 +40,7 @@ def session(header, netlist, parameters, record, stop_ns, nodes, temp=None):
         ".control",
         f"option temp={temp}" if temp is not None else "",
         f"save {vectors}",
-        f"tran 20p {stop_ns}n 0 20p",
+        f"tran 40p {stop_ns}n 0 40p",
         f"let threshold_shift_mv = {PROBE} * 1e3",
         "print threshold_shift_mv",
         f"linearize {vectors}",

@@ -52,3 +52,33 @@ of headroom at ss_1v08_m40c (about 15% low in current), which holds the slow swi
 A 2.4 um replica of the 120 um transconductor, built to check the second review's case S2, carried 3.24 mA
 against 2.10 mA with the 1:5 replica at ss_1v08_m40c, because its single narrow finger does not match the
 12 um fingers. Its mismatch was also five times larger. The replica is 24 um in two 12 um fingers.
+
+## Comparator: slow, wrong first decision
+With latch devices at L = 1.5 um and a strong tail, the StrongARM regenerated so slowly that outp and outn
+drooped together to about 0.5 V, so set and clear were both asserted and the NOR latch resolved the wrong way.
+The latch devices are now at L = 0.5 um and the set and clear inverters are skewed low.
+
+## Comparator: latch offset referred almost 1:1
+With 60 um2 inputs, 6 um2 latch NMOS and a strong tail, the gain before the latch engages was only 1 to 3, and
+the threshold sigma was about 1.7 mV on eight samples. The tail is now weak (2.5/1 um), the latch NMOS are
+18 um2 and the inputs 120 um2 at L = 2 um, which gave 0.875 mV sigma over eight samples at typical
+(`bench/comp_ramp.sp`).
+
+## Low-pass too small for the comparator
+The first low-pass (10 kohm, 400 fF) met an input of about 0.8 pF while the comparator evaluates. Kickback then
+reached 285 mV common mode and 35 mV differential, the time constant grew to about 14 ns, and the kick did not
+settle within the 20 ns reset cycle. `sutmix_lpf` now has 2.6 pF a side (three times the evaluating input) and
+600 ohm, for a 3.9 ns time constant with the 410 ohm IF source.
+
+## Kit trap: mm_ok=0 moves every later draw
+A device given `mm_ok=0` takes no random draw, so every device after it in the netlist gets a different sample.
+Switching devices off one at a time therefore does not split a sample's offset into parts. Series gate sources on
+a copy of the cell do.
+
+## d_cosim lost its logic after the first analysis
+The first trim bench ran the search, then `reset` and two held transients in one ngspice session. After the
+first analysis ivlng reported "mismatched XSPICE/co-simulator input counts: 10/0", the logic stopped, and the
+held runs saw code 10000 instead of the found code. On some samples ngspice hung in a futex wait instead. A second
+`tran` without `reset` behaves the same. Each transient of the trim bench is now its own ngspice session on the
+same netlist and seed, and every session prints the threshold shift of one transconductor device, which must be
+equal in all three.
