@@ -119,7 +119,9 @@ conductance of the short switches (the LO-on load is near 410 ohm), and the IF p
 | trim (three ngspice sessions a sample) | 583 | 18 |
 
 That is about 3.3 CPU hours for a whole sign-off, most of it the trim. The whole run above took 53 minutes of
-wall time on 7 cores while other work shared the machine. A whole `signoff run -j 2` has not been run yet.
+wall time on 7 cores while other work shared the machine. `.ci/run` on a clean clone with an empty HOME took
+37 minutes on 8 cores, ended `SIGNOFF OPEN` and printed the same figures. A whole `signoff run -j 2` has not been
+run yet.
 
 ## Layout of the project
 
