@@ -23,7 +23,7 @@ erfn rfn_s 0 in 0 -0.5
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
-xcore vdd 0 rfp rfn gp gn ifp ifn vg vbp idac {vdd} 0 0 0 0 0 sutmix_core
+xcore vdd 0 rfp rfn gp gn ifp ifn vg vbp idac {vdd} 0 0 0 0 0 {vdd} {vdd} {vdd} {vdd} 0 sutmix_core
 xcadcp ifp 0 cap_cmim w=12.9u l=12.9u
 xcadcn ifn 0 cap_cmim w=12.9u l=12.9u
 

@@ -7,8 +7,7 @@ import sys
 from sutmix import ngspice
 
 DECKS = ["conv", "compress", "lo_leak", "dac", "noise"]
-LEAVES = ["sutmix_bias", "sutmix_lobuf", "sutmix_gm", "sutmix_quad", "sutmix_load", "sutmix_dac", "sutmix_lpf",
-          "sutmix_comp"]
+LEAVES = ngspice.leaves()
 
 
 def children_seconds():

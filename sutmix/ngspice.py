@@ -34,9 +34,18 @@ def corners():
     return {entry["name"]: Corner(**{key: entry[key] for key in entry}) for entry in table["corner"]}
 
 
+def configuration():
+    return tomllib.loads((ROOT / "signoff" / "sutmix.toml").read_text())
+
+
 def options():
     """The simulator options of the sign-off configuration, so our own runs match its runs."""
-    return tomllib.loads((ROOT / "signoff" / "sutmix.toml").read_text()).get("spice", {}).get("options", "")
+    return configuration().get("spice", {}).get("options", "")
+
+
+def leaves():
+    """The leaf blocks that the sign-off configuration lists, the drawn core left out."""
+    return [name for name in configuration()["library"]["cells"] if name != "sutmix_core"]
 
 
 def header(corner, seed=None, vdd=None, temp=None):

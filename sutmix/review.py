@@ -10,8 +10,7 @@ import numpy as np
 
 from sutmix import measure, ngspice
 
-LEAVES = ["sutmix_bias", "sutmix_lobuf", "sutmix_gm", "sutmix_quad", "sutmix_load", "sutmix_dac", "sutmix_lpf",
-          "sutmix_comp"]
+LEAVES = ngspice.leaves()
 OUT = ngspice.ROOT / "build" / "review"
 RF_HZ = 2.45e9
 

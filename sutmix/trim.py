@@ -15,8 +15,7 @@ from sutmix import measure, ngspice
 
 DECK = ngspice.ROOT / "bench" / "trim.sp"
 DESIGN = ngspice.ROOT / "build" / "rtl" / "sutmix_trim.vvp"
-LEAVES = ["sutmix_bias", "sutmix_lobuf", "sutmix_gm", "sutmix_quad", "sutmix_load", "sutmix_dac", "sutmix_lpf",
-          "sutmix_comp"]
+LEAVES = ngspice.leaves()
 PROBE = "@n.xdut.xcore.xgm.xmp.nsg13_lv_nmos[delvto]"
 BITS = ["c4", "c3", "c2", "c1", "c0"]
 

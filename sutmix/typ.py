@@ -8,8 +8,7 @@ import numpy as np
 
 from sutmix import measure, ngspice, post
 
-LEAVES = ["sutmix_bias", "sutmix_lobuf", "sutmix_gm", "sutmix_quad", "sutmix_load", "sutmix_dac", "sutmix_lpf",
-          "sutmix_comp"]
+LEAVES = ngspice.leaves()
 CORNER = "tt_1v20_27c"
 OUT = ngspice.ROOT / "build" / "typ"
 PLOT = ngspice.ROOT / "doc" / "typ_spectrum.png"
