@@ -54,5 +54,9 @@ signoff: all
 
 test: pytest signoff
 
+.PHONY: kit-rules
+kit-rules: venv
+	$(PYTHON) -m layout.kit_rules build/layout/sutmix_core.gds --cell sutmix_core
+
 clean:
 	rm -rf build
