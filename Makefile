@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 
 include rtl/Makefile.inc
 
-.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 clean
+.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 review-r2 crossings mc clean
 
 all: venv rtl netlists
 
@@ -45,6 +45,15 @@ review: all
 
 review-r1: all
 	$(PYTHON) -m sutmix.review r1 --jobs 4
+
+crossings: all
+	$(PYTHON) -m sutmix.crossings --jobs 3
+
+mc: all
+	$(PYTHON) -m sutmix.mc --jobs 3
+
+review-r2: all
+	$(PYTHON) -m sutmix.review r2 --samples 24 --jobs 3
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

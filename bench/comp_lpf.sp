@@ -3,9 +3,9 @@
 
 vdd vdd 0 {vdd}
 
-* IF outputs: ramp from -3 mV to +3 mV over 2.4 us behind the 410 ohm LO-on load
-vifp ifp_s 0 pwl(0 {vcm-1.5m} 40n {vcm-1.5m} 2.44u {vcm+1.5m})
-vifn ifn_s 0 pwl(0 {vcm+1.5m} 40n {vcm+1.5m} 2.44u {vcm-1.5m})
+* IF outputs: ramp from -4 mV to +4 mV over 2.4 us behind the 410 ohm LO-on load
+vifp ifp_s 0 pwl(0 {vcm-2m} 40n {vcm-2m} 2.44u {vcm+2m})
+vifn ifn_s 0 pwl(0 {vcm+2m} 40n {vcm+2m} 2.44u {vcm-2m})
 rifp ifp_s ifp 410
 rifn ifn_s ifn 410
 

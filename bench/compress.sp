@@ -1,4 +1,4 @@
-* compress: gain at 100 mV peak differential RF against 5 mV
+* compress: gain at 100 mV peak differential at the RF pins against 5 mV
 .param lo_amp=0.4 rf_amp=5m rf2_amp=0
 .include $ROOT/bench/sutmix_tb.inc
 vdd vdd 0 {vdd}
@@ -15,9 +15,18 @@ vclk cmp_clk 0 0
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)
 tran 5p 40n 20n 5p
+let pins = v(rfp) - v(rfn)
+meas tran pin_high max pins from=20n to=40n
+meas tran pin_low min pins from=20n to=40n
+
+* The input network is linear, so the small run's pin-to-source ratio sets the source for 100 mV at the pins.
+let source_v = 0.1 * 0.005 * 2 / (pin_high - pin_low)
+let source_mv = source_v * 1e3
+print source_mv
+set emf = "$&source_v"
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata small.txt v(ifp) v(ifn) v(rfp) v(rfn)
-alterparam rf_amp=100m
+alterparam rf_amp = $emf
 reset
 tran 5p 40n 20n 5p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)

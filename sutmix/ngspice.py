@@ -102,9 +102,25 @@ def figures(text):
     return found
 
 
-def bench(path, corner, names, folder, seed=None, vdd=None, temp=None, params=None):
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "sutmix_core.spice"
+SCHEMATIC_CORE = ROOT / "spice" / "sutmix_core.sp"
+SURROUNDINGS = ROOT / "bench" / "sutmix_tb.inc"
+
+
+def core_netlist(schematic=False):
+    """The extracted core once it is drawn, else the schematic."""
+    return SCHEMATIC_CORE if schematic or not EXTRACTED_CORE.exists() else EXTRACTED_CORE
+
+
+def with_core(text, core):
+    """Deck text with the shared surroundings written in and the core taken from the given netlist."""
+    text = text.replace(f".include {SURROUNDINGS}", SURROUNDINGS.read_text())
+    return text.replace(".include spice/sutmix_core.sp", f".include {core}")
+
+
+def bench(path, corner, names, folder, seed=None, vdd=None, temp=None, params=None, core=SCHEMATIC_CORE):
     """Run a bench deck of bench/ as signoff would: models and cells go in after its title line."""
-    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), Path(path).read_text())
+    text = with_core(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), Path(path).read_text()), core)
     title, _, body = text.partition("\n")
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     deck = title + "\n" + header(corner, seed, vdd, temp) + extra + cells(*names) + body

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from sutmix import measure
 
 LO_HZ = 2.35e9
@@ -44,8 +46,11 @@ def conv(folder):
 def compress(folder):
     names = ["ifp", "ifn", "rfp", "rfn"]
     small = conversion(measure.read_wrdata(folder / "small.txt", names), RF_HZ, IF_HZ)
-    large = conversion(measure.read_wrdata(folder / "large.txt", names), RF_HZ, IF_HZ)
-    return {"gain_small_db": small, "gain_large_db": large, "gain_change_db": abs(large - small)}
+    record = measure.read_wrdata(folder / "large.txt", names)
+    large = conversion(record, RF_HZ, IF_HZ)
+    pins = measure.tone(*whole(*differential(record, "rfp", "rfn")), RF_HZ)
+    return {"gain_small_db": small, "gain_large_db": large, "gain_change_db": abs(large - small),
+            "pin_large_mv": pins * 1e3}
 
 
 def lo_leak(folder):
@@ -69,6 +74,20 @@ def dac(folder):
             "code31_mv": levels[31] * 1e3}
 
 
+def headroom(folder):
+    """Lowest Vds of the on switch of each quad pair over the window, and the LO swing at the quad's gates."""
+    names = ["ifp", "ifn", "xp", "xn", "gp", "gn", "rfp", "rfn"]
+    record = measure.read_wrdata(folder / "headroom.txt", names)
+    time, ifp = whole(*record["ifp"])
+    values = {name: whole(*record[name])[1] for name in names}
+    gate_p_high = values["gp"] > values["gn"]
+    on_xp = np.where(gate_p_high, values["ifp"], values["ifn"]) - values["xp"]
+    on_xn = np.where(gate_p_high, values["ifn"], values["ifp"]) - values["xn"]
+    return {"switch_vds_min_v": float(min(on_xp.min(), on_xn.min())),
+            "lo_gates_mv": measure.tone(time, values["gp"] - values["gn"], LO_HZ) * 1e3,
+            "pins_mv": measure.tone(time, values["rfp"] - values["rfn"], RF_HZ) * 1e3}
+
+
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 100.0
 REFERENCE_KELVIN = 290.0
@@ -90,7 +109,7 @@ def noise(folder, temp_c):
     return {"nf_held_db": 10 * math.log10(held), "nf_dsb_db": 10 * math.log10(dsb)}
 
 
-BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise}
+BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise, "headroom": headroom}
 
 
 def main(arguments):

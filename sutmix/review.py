@@ -60,14 +60,23 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="*", default=["r2", "r7"], choices=["r1", "r2", "r7"])
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples of the R2 comparator run")
     arguments = parser.parse_args()
     if "r7" in arguments.runs:
         for corner in ngspice.corners():
             for name, value in rf_input(corner).items():
                 print(f"r7 {corner} {name} = {value:.4g}")
-    if "r2" in arguments.runs:
+    if "r2" in arguments.runs and not arguments.samples:
         for corner in ngspice.corners():
             print(f"r2 {corner} threshold_mv = {comparator(corner):.4f}")
+    if "r2" in arguments.runs and arguments.samples:
+        jobs = [(corner, seed) for corner in ngspice.corners() for seed in range(1, arguments.samples + 1)]
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            thresholds = list(pool.map(lambda job: comparator(*job), jobs))
+        for corner in ngspice.corners():
+            found = np.array([value for (name, _), value in zip(jobs, thresholds) if name == corner])
+            print(f"r2 {corner} samples {len(found)}: mean {found.mean():+.3f} mV, sigma {found.std(ddof=1):.3f} mV, "
+                  f"worst {measure.worst(found):+.3f} mV")
     if "r1" in arguments.runs:
         for current, found in step_sweep(15, 0.2, 410.0, arguments.jobs):
             print(f"r1 inject {current:6.3f} uA: raw {found['raw_signed_mv']:+.3f} mV, code {int(found['code'])}, "

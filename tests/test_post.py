@@ -40,7 +40,8 @@ def test_conv_fails_without_its_record(tmp_path):
 
 
 def dac_record(path, levels):
-    time = np.arange(15e-9, 110e-9 + STEP / 2, STEP)
+    end = max(stop for _, stop in post.DAC_WINDOWS_NS.values())
+    time = np.arange(15e-9, end * 1e-9 + STEP / 2, STEP)
     output = np.zeros_like(time)
     for code, (start, stop) in post.DAC_WINDOWS_NS.items():
         output[(time >= (start - 5) * 1e-9) & (time < stop * 1e-9 + STEP / 2)] = levels[code]
@@ -76,3 +77,50 @@ def test_noise_figure_scales_the_held_excess_for_commutation(tmp_path):
     found = post.noise(tmp_path, 27.0)
     assert found["nf_held_db"] == pytest.approx(10 * math.log10(3.0), abs=1e-6)
     assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + 2.0 * math.pi ** 2 / 8), abs=1e-6)
+
+
+def compress_records(path, small_gain, large_gain, pin_amp):
+    time = np.arange(20e-9, 40e-9 + STEP / 2, STEP)
+    for name, amplitude, gain in (("small", 5e-3, small_gain), ("large", pin_amp, large_gain)):
+        stimulus = amplitude * np.sin(2 * np.pi * 2.45e9 * time)
+        output = gain * amplitude * np.cos(2 * np.pi * 100e6 * time)
+        write(path / f"{name}.txt", [0.9 + output / 2, 0.9 - output / 2, stimulus / 2, -stimulus / 2], time)
+
+
+def test_compress_reports_the_change_and_the_pin_amplitude(tmp_path):
+    compress_records(tmp_path, small_gain=3.0, large_gain=2.7, pin_amp=0.1)
+    found = post.compress(tmp_path)
+    assert found["gain_change_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=1e-3)
+    assert found["pin_large_mv"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_compress_change_is_a_magnitude_in_both_orders(tmp_path):
+    compress_records(tmp_path, small_gain=2.7, large_gain=3.0, pin_amp=0.05)
+    found = post.compress(tmp_path)
+    assert found["gain_change_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=1e-3)
+    assert found["pin_large_mv"] == pytest.approx(50.0, rel=1e-3)
+
+
+def headroom_record(path, low_xp, low_xn):
+    """Quad gates switching at the LO, each pair's on switch left with a known least Vds."""
+    time = np.arange(20e-9, 40e-9 + STEP / 2, STEP)
+    lo = np.sin(2 * np.pi * 2.35e9 * time)
+    gp, gn = 0.85 + 0.125 * lo, 0.85 - 0.125 * lo
+    ifp, ifn = 0.86 + 0.05 * lo, 0.86 - 0.05 * lo
+    vds = lambda low: 0.4 - (0.4 - low) * np.abs(lo)
+    xp = np.where(lo > 0, ifp, ifn) - vds(low_xp)
+    xn = np.where(lo > 0, ifn, ifp) - vds(low_xn)
+    write(path / "headroom.txt", [ifp, ifn, xp, xn, gp, gn, 0.05 * lo, -0.05 * lo], time)
+
+
+def test_headroom_takes_the_lower_pair_in_both_orders(tmp_path):
+    for low_xp, low_xn in ((0.15, 0.25), (0.25, 0.15)):
+        headroom_record(tmp_path, low_xp, low_xn)
+        found = post.headroom(tmp_path)
+        assert found["switch_vds_min_v"] == pytest.approx(0.15, abs=2e-3)
+    assert found["lo_gates_mv"] == pytest.approx(250.0, rel=1e-3)
+
+
+def test_headroom_fails_without_its_record(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        post.headroom(tmp_path)

@@ -1,0 +1,64 @@
+"""make mc: the long mismatch record, lo_leak on 100 seeds at typical and dac on 30 seeds at the slow corner."""
+
+import argparse
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from sutmix import measure, ngspice, post
+
+RUNS = {"lo_leak": ("tt_1v20_27c", 100, ["lo_mv", "if_offset_mv"]),
+        "dac": ("ss_1v08_m40c", 30, ["range_mv", "lsb_mv", "step_15_16_mv"])}
+LIMITS = {"lo_mv": ("max", 10), "range_mv": ("min", 20), "lsb_mv": ("max", 1.5)}
+
+
+def one(job):
+    bench, corner, seed, core = job
+    folder = ngspice.ROOT / "build" / "mc" / f"{bench}_{corner}_{seed:03d}"
+    try:
+        ngspice.bench(ngspice.ROOT / "bench" / f"{bench}.sp", ngspice.corners()[corner], ngspice.leaves(), folder,
+                      seed=seed, core=core)
+        return post.BENCHES[bench](folder)
+    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        return {"error": str(error)}
+
+
+def summary(name, values):
+    values = np.array(values)
+    if len(values) < 2:
+        raise measure.MeasurementError(f"{name}: fewer than two seeds gave a value")
+    line = f"{name}: mean {values.mean():+.4g}, sigma {values.std(ddof=1):.4g}, " \
+           f"worst {values[np.argmax(abs(values))]:+.4g}"
+    if name in LIMITS:
+        sense, limit = LIMITS[name]
+        failing = np.count_nonzero(values > limit if sense == "max" else values < limit)
+        line += f", {failing} of {len(values)} past the {sense} of {limit}"
+    return line
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--schematic", action="store_true", help="the schematic core even where it is drawn")
+    arguments = parser.parse_args()
+    core = ngspice.core_netlist(arguments.schematic)
+    print(f"mc: core from {core}")
+    failures = 0
+    for bench, (corner, seeds, names) in RUNS.items():
+        jobs = [(bench, corner, seed, core) for seed in range(1, seeds + 1)]
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            found = list(pool.map(one, jobs))
+        failed = [(job[2], result["error"]) for job, result in zip(jobs, found) if "error" in result]
+        good = [result for result in found if "error" not in result]
+        print(f"{bench} at {corner}: {len(good)} of {seeds} seeds ran")
+        for seed, error in failed:
+            print(f"  seed {seed} failed: {error}")
+        for name in names:
+            print(f"  {summary(name, [result[name] for result in good])}")
+        failures += len(failed)
+    if failures:
+        raise SystemExit(f"mc: {failures} seeds failed")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,20 @@
+import pytest
+
+from sutmix import mc, measure
+
+
+def test_summary_takes_the_largest_magnitude_in_both_orders():
+    for values in ([1.0, -3.0, 2.0], [2.0, 1.0, -3.0]):
+        line = mc.summary("if_offset_mv", values)
+        assert "worst -3" in line
+        assert "mean +0" in line
+
+
+def test_summary_counts_the_seeds_past_a_limit():
+    assert "2 of 4 past the max of 10" in mc.summary("lo_mv", [3.0, 10.5, 12.0, 9.9])
+    assert "1 of 3 past the min of 20" in mc.summary("range_mv", [20.5, 19.9, 21.0])
+
+
+def test_summary_needs_two_values():
+    with pytest.raises(measure.MeasurementError):
+        mc.summary("lo_mv", [])
