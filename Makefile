@@ -67,5 +67,11 @@ test: pytest signoff
 kit-rules: venv
 	$(PYTHON) -m layout.kit_rules build/layout/sutmix_core.gds --cell sutmix_core
 
+.PHONY: core.gds
+core.gds: venv netlists
+	$(PYTHON) layout/sutmix_core.py
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml --only drc,lvs,pex
+	klayout -zz -r layout/render.py -rd gds=build/layout/sutmix_core.gds -rd png=doc/core_layout.png
+
 clean:
 	rm -rf build
