@@ -4,6 +4,8 @@ PYTHON ?= .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+CORE_GDS := build/layout/sutmix_core.gds
+CORE_NETLIST := build/extracted/sutmix_core_merged.spice
 
 .DEFAULT_GOAL := all
 
@@ -28,16 +30,16 @@ spice/sutmix_dac.sp: spice/sutmix_dac.py
 gmid: venv
 	$(PYTHON) -m sutmix.gmid --out build/gmid --plot doc/gmid.png
 
-typ: all
+typ: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.typ
 
-trim: all
+trim: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.trim --dir build/trim/tt --corner tt_1v20_27c
 
 blocks: all
 	$(PYTHON) -m sutmix.blocks --corner tt_1v20_27c
 
-cputime: all
+cputime: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.cputime
 
 review: all
@@ -46,10 +48,10 @@ review: all
 review-r1: all
 	$(PYTHON) -m sutmix.review r1 --jobs 4
 
-crossings: all
+crossings: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.crossings --jobs 3
 
-mc: all
+mc: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.mc --jobs 3
 
 review-r2: all
@@ -58,20 +60,29 @@ review-r2: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix.toml
-
-test: pytest signoff
-
-.PHONY: kit-rules
-kit-rules: venv
-	$(PYTHON) -m layout.kit_rules build/layout/sutmix_core.gds --cell sutmix_core
-
-.PHONY: core.gds
-core.gds: venv netlists
+# drawn core: GDS, Magic's extraction, then our finger-merged netlist that sign-off simulates
+$(CORE_GDS): layout/sutmix_core.py | venv
 	$(PYTHON) layout/sutmix_core.py
+
+$(CORE_NETLIST): $(CORE_GDS) layout/merge_fingers.py spice/sutmix_core.sp spice/sutmix_gm.sp spice/sutmix_quad.sp \
+		spice/sutmix_load.sp spice/sutmix_dac.sp
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff extract signoff/sutmix_core.toml sutmix_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/sutmix_core.spice $@
+
+.PHONY: core.gds kit-rules
+core.gds: netlists $(CORE_NETLIST)
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml --only drc,lvs,pex
-	klayout -zz -r layout/render.py -rd gds=build/layout/sutmix_core.gds -rd png=doc/core_layout.png
+	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
+	klayout -zz -r layout/render.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png
+
+kit-rules: $(CORE_GDS)
+	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
+
+signoff: all $(CORE_NETLIST)
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix.toml
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml
+
+test: pytest kit-rules signoff
 
 clean:
 	rm -rf build

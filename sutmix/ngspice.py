@@ -102,7 +102,7 @@ def figures(text):
     return found
 
 
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "sutmix_core.spice"
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "sutmix_core_merged.spice"
 SCHEMATIC_CORE = ROOT / "spice" / "sutmix_core.sp"
 SURROUNDINGS = ROOT / "bench" / "sutmix_tb.inc"
 

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = tomllib.loads((ROOT / "signoff" / "sutmix.toml").read_text())
 LIMITS = tomllib.loads((ROOT / "signoff" / "sutmix.limits.toml").read_text())
-LEAVES = CONFIG["library"]["cells"]
+LEAVES = [name for name in CONFIG["library"]["cells"] if name != "sutmix_core"]
 ANALOG = LEAVES + ["sutmix_core", "sutmix"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 

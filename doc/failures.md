@@ -82,3 +82,30 @@ held runs saw code 10000 instead of the found code. On some samples ngspice hung
 `tran` without `reset` behaves the same. Each transient of the trim bench is now its own ngspice session on the
 same netlist and seed, and every session prints the threshold shift of one transconductor device, which must be
 equal in all three.
+
+## Trim step followed the supply
+At the crossings the first circuit's `dac` bench gave a reach of 19.85 mV (slow, 105 C, 1.08 V) and a step of
+1.531 mV (fast, -40 C, 1.32 V). An operating point split the cause: from 1.08 V to 1.32 V at typical, the DAC
+unit moved from -3.6% to +3.1% of its nominal copy of `ibias`. The NMOS mirror out of the `ibias` diode gave
+about -2% and +1.3% (its drain is on the PMOS diode, so it follows the supply), the 1 um PMOS pair about -1% and
++0.6%, and the DAC unit itself about -0.9% and +0.8%. The DAC now has its own chain in `sutmix_bias`: the
+reference and its copy each sit under the same switch-replica cascode on `vgsw`, so both drains are at V_X, and
+the PMOS pair is 4 um long. The unit then copies -1.7% and +1.4% at typical, and the step at the two crossings
+came to 1.322 mV and 1.473 mV (schematic, `make crossings`) after the step was centred between them.
+
+What is left is the DAC unit's own output conductance (about 7.5% per volt at 10 um) and the quad's share of the
+IF load, which falls from about 4.9 kohm at -40 C to 3.7 kohm at 105 C. Two further tries, cascodes of 0.2 um
+with a 6 um PMOS pair, and DAC switches three times wider, moved no figure by more than 0.3% in an operating
+point. A cascoded DAC unit does not fit 1.08 V at the slow, cold corner, since its switch gate would need about
+1.07 V. The reach and step keep 1.8% of margin at those two crossings, not the 3% that was aimed at.
+
+## A measure's result vanished after linearize
+In `bench/compress.sp` the pin amplitude from `meas` was read after `linearize`, which makes a new plot, so the
+vector was gone and `alterparam rf_amp=` was left empty. The source amplitude is now computed and copied into a
+shell variable (`set emf = "$&source_v"`) before `linearize`. `alterparam` takes no `$&` expression itself.
+
+## A shorter dac bench read the 15 to 16 step 4% low
+Windows of 10 ns in place of 20 ns would have cut the `dac` bench from 46 to 30 CPU seconds, but on one
+mismatch sample at ss_1v08_m40c the 15 to 16 step moved from 1.330 mV to 1.279 mV and the reach by 0.8%, since
+the IF offset still drifts with the RF gate bias (13 kohm into 4 pF) in the first 50 ns. The bench keeps its
+20 ns windows.
