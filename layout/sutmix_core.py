@@ -329,11 +329,11 @@ def draw():
             label("m3", gate, pad, -1.7)
             u += span + 1.8
         box("m2", s * 1.0, switch_y - 0.7, s * (if_u + 1), switch_y - 0.4)
-        via(s * (if_u - 1), switch_y - 0.7, s * (if_u + 1), switch_y - 0.4, 2, 3)
+        via(s * (if_u - 1), switch_y - 0.7, s * (if_u + 1), switch_y - 0.4, 2, 4)
     for net, xs in ends.items():
         box("m4", min(xs) - 0.2, line_y[net] - 0.2, max(xs) + 0.2, line_y[net] + 0.2)
 
-    # transconductor and quad share one ptap ring, with a tie row between them
+    # transconductor in its own ptap ring
     ring_u = 26.23
     ring_y = dac_top + 1.0
     gm_y = ring_y + 4.0
@@ -344,13 +344,16 @@ def draw():
         via(s * (vss_u - 1), bar[0], s * (vss_u + 1), bar[1], 2, 3)
         box("m3", s * (vss_u - 1), -2.0, s * (vss_u + 1), bar[1])
         via(s * (vss_u - 1), -2.0, s * (vss_u + 1), 1, 2, 3)
-    xn_bus, xp_bus = (gm_y + 1.0, gm_y + 5.0), (gm_y + 7.0, gm_y + 11.0)
+    riser_u = 10.6
+    xn_bus, xp_bus = (gm_y + 4.3, gm_y + 5.3), (gm_y + 6.7, gm_y + 7.7)
     gate_p, gate_n = (gm_y + 12.24, gm_y + 12.84), (gm_y + 13.5, gm_y + 14.1)
     for s in SIDES:
         for u, net in ((0.8, "xn"), (6.1, "xp")):
             half_gm = Mos(pcell("nmos", w="60u", l="0.3u", ng="5"), s * u, gm_y, 5, 0.3, 12, mirror=s < 0)
-            for k in range(6):
-                wire("m1", half_gm.strip(k), bar[1] if k % 2 == 0 else gm_y, half_gm.strip(k), gm_y + 12, 0.29)
+            # Inside the device the drains keep the PCell's narrow Metal1 to hold down their capacitance to the
+            # sources. The source straps are widened only over the lower half, where their current is highest.
+            for k in (0, 2, 4):
+                wire("m1", half_gm.strip(k), bar[1], half_gm.strip(k), gm_y + 6, 0.29)
             half_gm.drain_vias([1, 3, 5], *(xp_bus if net == "xp" else xn_bus))
             x0, y0, x1, y1 = half_gm.gate_bar()
             if net == "xp":
@@ -363,10 +366,12 @@ def draw():
             wire("m1", dummy.strip(k), bar[1], dummy.strip(k), gm_y + 12.54, 0.29)
         x0, y0, x1, y1 = dummy.gate_bar()
         box("m1", dummy.at(0.24), y0, dummy.strip(1), y1)
-    for bus in (xp_bus, xn_bus):
-        box("m2", -xp_u - 1, bus[0], xp_u + 1, bus[1])
-    via(-xp_u - 1, xp_bus[0], -xp_u + 1, xp_bus[1], 2, 3)
-    via(xp_u - 1, xn_bus[0], xp_u + 1, xn_bus[1], 2, 3)
+
+    # Each drain bus ends short of the other net's riser and runs over the mirrored halves for the same length,
+    # to keep the xp and xn wiring equal.
+    box("m2", -riser_u - 0.5, xp_bus[0], 9.8, xp_bus[1])
+    box("m2", -9.8, xn_bus[0], riser_u + 0.5, xn_bus[1])
+    ptap_ring(-ring_u, ring_y, ring_u, gm_y + 15.8)
 
     # gate bias resistors with their top heads between the two gate lines, couplers beyond them
     head_y = (gate_p[1] + gate_n[0]) / 2
@@ -375,49 +380,82 @@ def draw():
         place(pcell("rppd", w="1u", l="50u", b="0"), s * bias_u, bias_y, mirror=s < 0)
         via(s * (bias_u - 0.3), gate_p[0] - 0.3, s * (bias_u + 1.3), gate_n[1] + 0.3, 1, 5)
         box("m5", s * (bias_u - 0.3), gate_p[0] - 0.3, s * (coupler_u + 1), gate_n[1] + 0.3)
-        box("m2", s * (bias_u + 1.3), line[0], -s * (bias_u - 2), line[1])
+        box("m2", s * (bias_u + 1.3), line[0], -s * 10.0, line[1])
         via(s * (bias_u - 0.3), bias_y - 1.2, s * (bias_u + 1.3), bias_y - 0.13, 1, 5)
         place(pcell("cmim", w="52u", l="52u"), s * (coupler_u + 0.6), gate_n[1] + 1.0 - 52.6, mirror=s < 0)
         label("tm1", "rfp" if s < 0 else "rfn", s * (coupler_u + 50), gate_n[1] - 25)
     box("m5", -bias_u - 1.3, bias_y - 1.0, bias_u + 1.3, bias_y - 0.4)
     label("m5", "vg", 0, bias_y - 0.7)
 
-    # quad: a1 a2 a2 a1 on xp at the left, b1 b2 b2 b1 on xn at the right, drains on ifp and ifn buses
-    middle_y = gm_y + 14.8
-    quad_y = middle_y + 3.2
-    source_bar = (middle_y + 1.4, middle_y + 2.6)
-    ifn_bus, ifp_bus = (quad_y + 0.3, quad_y + 1.7), (quad_y + 2.3, quad_y + 3.7)
-    lo_near, lo_far = (quad_y + 4.24, quad_y + 4.84), (quad_y + 5.5, quad_y + 6.1)
-    quad_top = quad_y + 6.8
-    ptap_ring(-ring_u, ring_y, ring_u, quad_top + 1.0, middles=(middle_y,))
+    # bleed PMOS (B A per side) in its own n-well right above the transconductor, sources on the top ntap row
     edge = coupler_u + 53.2
+    well_u = 30.86
+    well_y = gm_y + 16.8
+    bleed_y = well_y + 2.5
+    vbp_line = (bleed_y - 0.54, bleed_y - 0.24)
+    bleed_xn, bleed_xp = (bleed_y + 1.4, bleed_y + 1.8), (bleed_y + 3.4, bleed_y + 3.8)
+    vdd_bar = (bleed_y + 5.5, bleed_y + 6.5)
+    for s in SIDES:
+        for u, net in ((0.8, "xn"), (13.74, "xp")):
+            half_bleed = Mos(pcell("pmos", w="36u", l="1u", ng="8"), s * u, bleed_y, 8, 1, 4.5, mirror=s < 0)
+            half_bleed.extend([0, 2, 4, 6, 8], 0.16, vdd_bar[0] + 0.5)
+            half_bleed.drain_vias([1, 3, 5, 7], *(bleed_xp if net == "xp" else bleed_xn))
+            x0, y0, x1, y1 = half_bleed.gate_bar(above=False)
+            via(x0, y0, x1, y1, 1, 2)
+        dummy = Mos(pcell("pmos", w="4.5u", l="1u", ng="1"), s * 26.68, bleed_y, 1, 1, 4.5, mirror=s < 0)
+        dummy.extend([0, 1], 0.16, vdd_bar[0] + 0.5)
+        x0, y0, x1, y1 = dummy.gate_bar(above=False)
+        wire("m1", dummy.strip(1), y0, dummy.strip(1), bleed_y, 0.16)
+        box("m1", dummy.at(0.24), y0, dummy.strip(1), y1)
+        via(s * (well_u - 1), vdd_bar[0], s * well_u, vdd_bar[1], 2, 3)
+    box("m2", -edge, vbp_line[0], edge, vbp_line[1])
+    label("m2", "vbp", -edge + 0.5, sum(vbp_line) / 2)
+    for bus in (bleed_xp, bleed_xn):
+        box("m2", -25.2, bus[0], 25.2, bus[1])
+    via(-riser_u - 0.5, bleed_xp[0], -riser_u + 0.5, bleed_xp[1], 2, 3)
+    via(riser_u - 0.5, bleed_xn[0], riser_u + 0.5, bleed_xn[1], 2, 3)
+    ntap_ring(-well_u, well_y, well_u, vdd_bar[1])
+    box("nwell", -well_u - 0.24, well_y - 0.24, well_u + 0.24, vdd_bar[1] + 0.24)
+    via(-well_u + 0.5, vdd_bar[0], well_u - 0.5, vdd_bar[1], 1, 2)
+
+    # quad: a1 a2 a2 a1 on xp at the left, b1 b2 b2 b1 on xn at the right, drains on ifp and ifn buses
+    quad_ring_y = vdd_bar[1] + 1.0
+    quad_y = quad_ring_y + 3.8
+    source_bar = (quad_ring_y + 1.8, quad_ring_y + 2.8)
+    ifn_bus, ifp_bus = (quad_y + 0.2, quad_y + 1.0), (quad_y + 2.4, quad_y + 3.2)
+    lo_near, lo_far = (quad_y + 4.24, quad_y + 4.84), (quad_y + 6.24, quad_y + 6.84)
+    quad_top = quad_y + 8.0
+    ptap_ring(-ring_u, quad_ring_y, ring_u, quad_top + 1.0)
     for s in SIDES:
         for q in range(4):
             u = 0.6 + q * 5.58
             half_quad = Mos(pcell("nmos", w="32u", l="0.13u", ng="8"), s * u, quad_y, 8, 0.13, 4, mirror=s < 0)
-            half_quad.extend([0, 2, 4, 6, 8], 0.16, source_bar[1])
+            half_quad.extend([0, 2, 4, 6, 8], 0.16, source_bar[0])
+            half_quad.drain_vias([0, 2, 4, 6, 8], *source_bar)
             half_quad.drain_vias([1, 3, 5, 7], *(ifp_bus if q in (0, 3) else ifn_bus))
             x0, y0, x1, y1 = half_quad.gate_bar()
             if (q in (0, 3)) == (s < 0):
                 via(x0, y0, x1, y1, 1, 2)
             else:
-                box("m1", x0, y1, x1, lo_far[1])
+                for x in (x0, x1 - 0.4):
+                    box("m1", x, y1, x + 0.4, lo_far[1])
                 via(x0, lo_far[0], x1, lo_far[1], 1, 2)
         dummy = Mos(pcell("nmos", w="4u", l="0.13u", ng="1"), s * 22.92, quad_y, 1, 0.13, 4, mirror=s < 0)
         x0, y0, x1, y1 = dummy.gate_bar()
         dummy.extend([0, 1], 0.16, y1)
         box("m1", dummy.strip(0) - s * 0.08, y0, s * (ring_u - 0.5), y1)
-        via(s * 0.6, source_bar[0], s * 21.72, source_bar[1], 1, 2)
-        box("m2", s * 0.6, source_bar[0], s * (xp_u + 1), source_bar[1])
-        via(s * (xp_u - 1), source_bar[0], s * (xp_u + 1), source_bar[1], 2, 3)
-    for bus in (ifp_bus, ifn_bus):
-        box("m2", -if_u - 1, bus[0], if_u + 1, bus[1])
-    via(-if_u - 1, ifp_bus[0], -if_u + 1, ifp_bus[1], 2, 3)
-    via(if_u - 1, ifn_bus[0], if_u + 1, ifn_bus[1], 2, 3)
-    box("m2", -edge, lo_near[0], edge, lo_near[1])
-    box("m2", -edge, lo_far[0], edge, lo_far[1])
-    label("m2", "gp", -edge + 0.5, sum(lo_near) / 2)
-    label("m2", "gn", edge - 0.5, sum(lo_far) / 2)
+        box("m2", s * 0.6, source_bar[0], s * 21.72, source_bar[1])
+    box("m2", -if_u - 1, ifp_bus[0], 21.9, ifp_bus[1])
+    box("m2", -21.9, ifn_bus[0], if_u + 1, ifn_bus[1])
+    via(-if_u - 1, ifp_bus[0], -if_u + 1, ifp_bus[1], 2, 4)
+    via(if_u - 1, ifn_bus[0], if_u + 1, ifn_bus[1], 2, 4)
+
+    # LO lines on Metal2 across the quad only, out to the pins on Metal5
+    for s, line, net in ((-1, lo_near, "gp"), (1, lo_far, "gn")):
+        box("m2", s * 28.0, line[0], -s * 16.6, line[1])
+        via(s * 28.0, line[0], s * 27.0, line[1], 2, 5)
+        box("m5", s * edge, line[0], s * 27.0, line[1])
+        label("m5", net, s * (edge - 0.5), sum(line) / 2)
 
     # IF filter capacitors, bottom plates joined on the axis and tied to the quad ring
     cap_y = quad_top + 2.5
@@ -429,35 +467,10 @@ def draw():
     box("m5", -1.0, quad_top + 0.1, 1.0, cap_y)
     via(-1.0, quad_top + 0.1, 1.0, quad_top + 0.9, 1, 5)
 
-    # n-well: bleed PMOS (B A per side, gate bar below), load resistors above, vdd rail on top
-    well_y = cap_y + 18.1 + 2.0
-    bleed_y = well_y + 2.5
-    well_u = 30.86
-    vbp_line = (bleed_y - 0.54, bleed_y - 0.24)
-    bleed_xn, bleed_xp = (bleed_y + 0.4, bleed_y + 2.0), (bleed_y + 2.5, bleed_y + 4.1)
-    vdd_bar = (bleed_y + 5.0, bleed_y + 6.0)
-    for s in SIDES:
-        for u, net in ((0.8, "xn"), (13.74, "xp")):
-            half_bleed = Mos(pcell("pmos", w="36u", l="1u", ng="8"), s * u, bleed_y, 8, 1, 4.5, mirror=s < 0)
-            half_bleed.extend([0, 2, 4, 6, 8], 0.16, vdd_bar[0])
-            half_bleed.drain_vias([1, 3, 5, 7], *(bleed_xp if net == "xp" else bleed_xn))
-            x0, y0, x1, y1 = half_bleed.gate_bar(above=False)
-            via(x0, y0, x1, y1, 1, 2)
-        dummy = Mos(pcell("pmos", w="4.5u", l="1u", ng="1"), s * 26.68, bleed_y, 1, 1, 4.5, mirror=s < 0)
-        dummy.extend([0, 1], 0.16, vdd_bar[0])
-        x0, y0, x1, y1 = dummy.gate_bar(above=False)
-        wire("m1", dummy.strip(1), y0, dummy.strip(1), bleed_y, 0.16)
-        box("m1", dummy.at(0.24), y0, dummy.strip(1), y1)
-    box("m2", -edge, vbp_line[0], edge, vbp_line[1])
-    label("m2", "vbp", -edge + 0.5, sum(vbp_line) / 2)
-    for bus in (bleed_xp, bleed_xn):
-        box("m2", -xp_u - 1, bus[0], xp_u + 1, bus[1])
-    via(-xp_u - 1, bleed_xp[0], -xp_u + 1, bleed_xp[1], 2, 3)
-    via(xp_u - 1, bleed_xn[0], xp_u + 1, bleed_xn[1], 2, 3)
-    via(-well_u + 0.5, vdd_bar[0], well_u - 0.5, vdd_bar[1], 1, 2)
-
-    load_y = bleed_y + 9.6
-    load_ifp, load_ifn = (bleed_y + 6.6, bleed_y + 7.6), (bleed_y + 8.1, bleed_y + 9.1)
+    # load resistors in the top n-well, vdd rail on top
+    top_y = cap_y + 18.1 + 2.0
+    load_ifp, load_ifn = (top_y + 1.6, top_y + 2.4), (top_y + 3.9, top_y + 4.7)
+    load_y = top_y + 5.2
     rail = (load_y + 7.8, load_y + 10.8)
     for s in SIDES:
         for u, net in ((0.6, "ifn"), (3.8, "ifp"), (7.0, None)):
@@ -472,25 +485,26 @@ def draw():
             line = load_ifp if net == "ifp" else load_ifn
             box("m1", x0, line[0], x1, load_y - 0.13)
             via(x0, line[0], x1, line[1], 1, 2)
-        via(s * (well_u - 1), vdd_bar[0], s * well_u, vdd_bar[1], 2, 3)
         box("m3", s * (well_u - 1), vdd_bar[0], s * well_u, rail[1])
-    for line in (load_ifp, load_ifn):
-        box("m2", -if_u - 1, line[0], if_u + 1, line[1])
-    via(-if_u - 1, load_ifp[0], -if_u + 1, load_ifp[1], 2, 3)
-    via(if_u - 1, load_ifn[0], if_u + 1, load_ifn[1], 2, 3)
-    ntap_ring(-well_u, well_y, well_u, rail[0] + 1.5)
-    box("nwell", -well_u - 0.24, well_y - 0.24, well_u + 0.24, rail[0] + 1.74)
+    box("m2", -if_u - 1, load_ifp[0], 5.9, load_ifp[1])
+    box("m2", -5.9, load_ifn[0], if_u + 1, load_ifn[1])
+    via(-if_u - 1, load_ifp[0], -if_u + 1, load_ifp[1], 2, 4)
+    via(if_u - 1, load_ifn[0], if_u + 1, load_ifn[1], 2, 4)
+    ntap_ring(-well_u, top_y, well_u, rail[0] + 1.5)
+    box("nwell", -well_u - 0.24, top_y - 0.24, well_u + 0.24, rail[0] + 1.74)
     via(-well_u + 0.1, rail[0] + 0.6, well_u - 0.1, rail[0] + 1.4, 1, 2)
     box("m2", -if_u - 1, rail[0], if_u + 1, rail[1])
     via(-if_u - 1, rail[0], if_u + 1, rail[1], 2, 3)
     label("m3", "vdd", 0, sum(rail) / 2)
 
-    # trunks
-    for s in SIDES:
-        box("m3", s * (xp_u - 1), xn_bus[0], s * (xp_u + 1), bleed_xp[1])
-        box("m3", s * (if_u - 1), switch_y - 0.7, s * (if_u + 1), load_ifn[1])
-    label("m3", "ifp", -if_u, (quad_y + cap_y) / 2)
-    label("m3", "ifn", if_u, (quad_y + cap_y) / 2)
+    # xp and xn risers, IF trunks
+    for s, bus in ((-1, xp_bus), (1, xn_bus)):
+        box("m3", s * (riser_u - 0.5), bus[0], s * (riser_u + 0.5), source_bar[1])
+        via(s * (riser_u - 0.5), bus[0], s * (riser_u + 0.5), bus[1], 2, 3)
+        via(s * (riser_u - 0.5), source_bar[0], s * (riser_u + 0.5), source_bar[1], 2, 3)
+        box("m4", s * (if_u - 0.5), switch_y - 0.7, s * (if_u + 0.5), load_ifn[1])
+    label("m4", "ifp", -if_u, (quad_y + cap_y) / 2)
+    label("m4", "ifn", if_u, (quad_y + cap_y) / 2)
 
 
 if __name__ == "__main__":
