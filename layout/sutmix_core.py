@@ -438,8 +438,8 @@ def draw():
                 via(x0, y0, x1, y1, 1, 2)
             else:
                 for x in (x0, x1 - 0.4):
-                    box("m1", x, y1, x + 0.4, lo_far[1])
-                via(x0, lo_far[0], x1, lo_far[1], 1, 2)
+                    via(x, y1, x + 0.4, lo_far[1], 1, 1)
+                    via(x, lo_far[0], x + 0.4, lo_far[1], 1, 2)
         dummy = Mos(pcell("nmos", w="4u", l="0.13u", ng="1"), s * 22.92, quad_y, 1, 0.13, 4, mirror=s < 0)
         x0, y0, x1, y1 = dummy.gate_bar()
         dummy.extend([0, 1], 0.16, y1)
