@@ -64,9 +64,9 @@ pytest: all
 $(CORE_GDS): layout/sutmix_core.py | venv
 	$(PYTHON) layout/sutmix_core.py
 
-$(CORE_NETLIST): $(CORE_GDS) layout/merge_fingers.py spice/sutmix_core.sp spice/sutmix_gm.sp spice/sutmix_quad.sp \
+$(CORE_NETLIST): $(CORE_GDS) layout/magic.toml layout/merge_fingers.py spice/sutmix_core.sp spice/sutmix_gm.sp spice/sutmix_quad.sp \
 		spice/sutmix_load.sp spice/sutmix_dac.sp
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff extract signoff/sutmix_core.toml sutmix_core
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff extract layout/magic.toml sutmix_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/sutmix_core.spice $@
 
 .PHONY: core.gds kit-rules
