@@ -148,6 +148,26 @@ class Mos:
             via(self.strip(k) - 0.145, y0, self.strip(k) + 0.145, y1, 1, 2)
 
 
+def dac_switch(x, y, fingers, sign):
+    """A trim DAC switch from x towards sign, gate contact past its far end, strips strapped above (even) and
+    below (odd). Returns its far end."""
+    span = 0.3 + 0.51 * fingers
+    device = Mos(pcell("nmos", w=f"{0.5 * fingers:g}u", l="0.13u", ng=str(fingers)), x, y, fingers, 0.13, 0.5, mirror=sign < 0)
+    outer = x + sign * span
+    box("poly", x + sign * 0.24, y + 0.6, outer + sign * 0.48, y + 0.9)
+    box("poly", outer + sign * 0.1, y + 0.55, outer + sign * 0.48, y + 0.9)
+    cut("cont", outer + sign * 0.33, y + 0.75, 0.16)
+    box("m1", outer + sign * 0.185, y + 0.585, outer + sign * 0.475, y + 0.915)
+    box("m1", x, y + 1.1, outer, y + 1.4)
+    box("m1", x, y - 0.7, outer, y - 0.4)
+    for k in range(fingers + 1):
+        if k % 2 == 0:
+            wire("m1", device.strip(k), y + 0.5, device.strip(k), y + 1.1, 0.16)
+        else:
+            wire("m1", device.strip(k), y - 0.4, device.strip(k), y, 0.16)
+    return outer
+
+
 def ptap_ring(x0, y0, x1, y1, middles=()):
     """ptap1 strips 1 um wide with their outer edges on the box, and more rows across it at the y values given."""
     side = pcell("ptap1", w="1u", l=f"{snap(y1 - y0):g}u")
@@ -227,9 +247,10 @@ def draw():
 
     lines = ["p0d", "n0d", "p1d", "n1d", "p2d", "n2d", "p3d", "n3d", "p4d", "n4d", "hd"]
 
-    # DAC rows from the bottom: ring, switches, bit lines, array
+    # DAC rows from the bottom: ring, switches, dump switches, bit lines, array
     switch_y = 2.3
-    line_y = {net: switch_y + 2.4 + 0.8 * (len(lines) - 1 - n) for n, net in enumerate(lines)}
+    dump_y = switch_y + 2.4
+    line_y = {net: dump_y + 2.4 + 0.8 * (len(lines) - 1 - n) for n, net in enumerate(lines)}
     array_y = line_y["p0d"] + 1.5
     row_y = [array_y + ROW_PITCH * d for d in range(ROWS + 2)]
     dac_top = row_y[-1] + 3.0
@@ -283,31 +304,21 @@ def draw():
             wire("m3", x, line_y[net] - 0.2, x, row_y[ROWS] + 0.6, 0.3)
             cut("v3", x, line_y[net])
 
-    # switches under the array, each riser kept clear of the channels
+    # Switches under the array, each riser kept clear of the channels. A dump switch takes its gate from the same
+    # code line as the other side's switch, so it is placed in the row above that switch, mirrored about the shared
+    # gate contact. The P side's dumps are on the right and the N side's on the left.
     channels = [(source_u[j] + UNIT_SPAN + 0.3, track_u(j, slots[j][-1]) + 0.5) for j in range(half) if slots[j]]
+    dump_ends = []
     for s in SIDES:
-        prefix, gate_prefix = ("n", "cb") if s > 0 else ("p", "c")
-        units = [(f"{prefix}{bit}d", f"{gate_prefix}{bit}", 1 << bit) for bit in range(5)] + [("hd" if s > 0 else None, "trim_en", 1)]
+        prefix, gate_prefix, dump_prefix = ("n", "cb", "p") if s > 0 else ("p", "c", "n")
+        units = [(f"{prefix}{bit}d", f"{gate_prefix}{bit}", 1 << bit, f"{dump_prefix}{bit}d") for bit in range(5)]
+        units.append(("hd" if s > 0 else None, "trim_en", 1, None))
         u = 1.0
-        for net, gate, fingers in units:
+        for net, gate, fingers, dump_net in units:
             span = 0.3 + 0.51 * fingers
             while any(low < u + span / 2 < high for low, high in channels):
                 u += 0.5
-            device = Mos(pcell("nmos", w=f"{0.5 * fingers:g}u", l="0.13u", ng=str(fingers)), s * u, switch_y, fingers, 0.13, 0.5,
-                         mirror=s < 0)
-            outer = s * (u + span)
-            first = s * (u + 0.24)
-            box("poly", first, switch_y + 0.6, outer + s * 0.48, switch_y + 0.9)
-            box("poly", outer + s * 0.1, switch_y + 0.55, outer + s * 0.48, switch_y + 0.9)
-            cut("cont", outer + s * 0.33, switch_y + 0.75, 0.16)
-            box("m1", outer + s * 0.185, switch_y + 0.585, outer + s * 0.475, switch_y + 0.915)
-            box("m1", s * u, switch_y + 1.1, outer, switch_y + 1.4)
-            box("m1", s * u, switch_y - 0.7, outer, switch_y - 0.4)
-            for k in range(fingers + 1):
-                if k % 2 == 0:
-                    wire("m1", device.strip(k), switch_y + 0.5, device.strip(k), switch_y + 1.1, 0.16)
-                else:
-                    wire("m1", device.strip(k), switch_y - 0.4, device.strip(k), switch_y, 0.16)
+            outer = dac_switch(s * u, switch_y, fingers, s)
             if net is None:
                 box("m1", outer + s * 0.185, switch_y + 0.9, outer + s * 0.475, switch_y + 1.4)
                 box("m1", s * (u - 0.5), switch_y + 1.1, outer + s * 0.475, switch_y + 1.4)
@@ -325,11 +336,33 @@ def draw():
             pad = outer + s * 0.33
             via(pad - 0.145, switch_y + 0.605, pad + 0.145, switch_y + 0.895, 1, 3)
             box("m2", pad - 0.145, switch_y + 0.3, pad + 0.145, switch_y + 0.895)
-            wire("m3", pad, -2.0, pad, switch_y + 0.75, 0.3)
             label("m3", gate, pad, -1.7)
+            if dump_net is None:
+                wire("m3", pad, -2.0, pad, switch_y + 0.75, 0.3)
+                u += span + 1.8
+                continue
+
+            wire("m3", pad, -2.0, pad, dump_y + 0.75, 0.3)
+            far = outer + s * (0.66 + span)
+            dac_switch(far, dump_y, fingers, -s)
+            via(far, dump_y - 0.7, outer + s * 0.66, dump_y - 0.4, 1, 2)
+            riser = far - s * span / 2
+            via(riser - 0.3, dump_y + 1.1, riser + 0.3, dump_y + 1.4, 1, 3)
+            wire("m3", riser, dump_y + 1.25, riser, line_y[dump_net] + 0.2, 0.3)
+            cut("v3", riser, line_y[dump_net])
+            ends[dump_net].append(riser)
+            via(pad - 0.145, dump_y + 0.605, pad + 0.145, dump_y + 0.895, 1, 3)
+            box("m2", pad - 0.145, dump_y + 0.3, pad + 0.145, dump_y + 0.895)
+            dump_ends.append(far)
             u += span + 1.8
         box("m2", s * 1.0, switch_y - 0.7, s * (if_u + 1), switch_y - 0.4)
         via(s * (if_u - 1), switch_y - 0.7, s * (if_u + 1), switch_y - 0.4, 2, 4)
+
+    # vdd line of the dump switches, fed by the trunk on the axis
+    box("m2", min(dump_ends), dump_y - 0.7, max(dump_ends), dump_y - 0.4)
+    via(-0.5, dump_y - 0.7, 0.5, dump_y - 0.4, 2, 3)
+
+    # bit lines
     for net, xs in ends.items():
         box("m4", min(xs) - 0.2, line_y[net] - 0.2, max(xs) + 0.2, line_y[net] + 0.2)
 
@@ -417,6 +450,10 @@ def draw():
     ntap_ring(-well_u, well_y, well_u, vdd_bar[1])
     box("nwell", -well_u - 0.24, well_y - 0.24, well_u + 0.24, vdd_bar[1] + 0.24)
     via(-well_u + 0.5, vdd_bar[0], well_u - 0.5, vdd_bar[1], 1, 2)
+
+    # vdd trunk down the axis to the dump switches
+    via(-0.5, vdd_bar[0], 0.5, vdd_bar[1], 2, 3)
+    box("m3", -0.5, dump_y - 0.7, 0.5, vdd_bar[1])
 
     # quad: a1 a2 a2 a1 on xp at the left, b1 b2 b2 b1 on xn at the right, drains on ifp and ifn buses
     quad_ring_y = vdd_bar[1] + 1.0
