@@ -42,8 +42,8 @@ blocks: all
 cputime: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.cputime
 
-review: all
-	$(PYTHON) -m sutmix.review r2 r7
+review: all $(CORE_NETLIST)
+	$(PYTHON) -m sutmix.review r2 r5 r7
 
 review-r1: all
 	$(PYTHON) -m sutmix.review r1 --jobs 4

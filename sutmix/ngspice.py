@@ -115,7 +115,11 @@ def core_netlist(schematic=False):
 def with_core(text, core):
     """Deck text with the shared surroundings written in and the core taken from the given netlist."""
     text = text.replace(f".include {SURROUNDINGS}", SURROUNDINGS.read_text())
-    return text.replace(".include spice/sutmix_core.sp", f".include {core}")
+    text = text.replace(".include spice/sutmix_core.sp", f".include {core}")
+    if Path(core) != SCHEMATIC_CORE:
+        # the extracted core is flat: x1/n inside it is x1_n
+        text = re.sub(r"\bxdut\.xcore\.(x\w+)\.(\w+)", r"xdut.xcore.\1_\2", text)
+    return text
 
 
 def bench(path, corner, names, folder, seed=None, vdd=None, temp=None, params=None, core=SCHEMATIC_CORE):

@@ -1,4 +1,5 @@
-"""Runs behind the design review table that have no locked row: R1 step sweep, R2 comparator threshold, R7 RF input."""
+"""Runs behind the design review table that have no locked row: R1 step sweep, R2 comparator threshold, R5 and R6
+headroom, R7 RF input."""
 
 import argparse
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sutmix import measure, ngspice
+from sutmix import measure, ngspice, post
 
 LEAVES = ngspice.leaves()
 OUT = ngspice.ROOT / "build" / "review"
@@ -17,7 +18,8 @@ RF_HZ = 2.45e9
 
 def rf_input(corner_name):
     folder = OUT / f"r7_{corner_name}"
-    ngspice.bench(ngspice.ROOT / "bench" / "rf_input.sp", ngspice.corners()[corner_name], LEAVES, folder)
+    ngspice.bench(ngspice.ROOT / "bench" / "rf_input.sp", ngspice.corners()[corner_name], LEAVES, folder,
+                  core=ngspice.core_netlist())
     data = np.loadtxt(folder / "rf_input.txt", ndmin=2)
     if data.shape[1] != 4:
         raise measure.MeasurementError(f"rf_input.txt has {data.shape[1]} columns")
@@ -25,6 +27,14 @@ def rf_input(corner_name):
     index = int(np.argmin(abs(frequency - RF_HZ)))
     return {"pin_loss_db": -measure.db(pin[index]), "coupler_loss_db": measure.db(pin[index] / gate[index]),
             "source_to_gate_db": measure.db(gate[index])}
+
+
+def headroom(corner_name):
+    """R5 and R6: replica feed margin and V_X at the operating point, least on-switch Vds and LO at the gates."""
+    folder = OUT / f"r5_{corner_name}"
+    printed = ngspice.figures(ngspice.bench(ngspice.ROOT / "bench" / "headroom.sp", ngspice.corners()[corner_name],
+                                            LEAVES, folder, core=ngspice.core_netlist()))
+    return printed | post.headroom(folder)
 
 
 def comparator(corner_name, seed=None):
@@ -58,7 +68,7 @@ def step_sweep(steps, increment_mv, load_ohm, jobs):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("runs", nargs="*", default=["r2", "r7"], choices=["r1", "r2", "r7"])
+    parser.add_argument("runs", nargs="*", default=["r2", "r5", "r7"], choices=["r1", "r2", "r5", "r7"])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples of the R2 comparator run")
     arguments = parser.parse_args()
@@ -66,6 +76,12 @@ def main():
         for corner in ngspice.corners():
             for name, value in rf_input(corner).items():
                 print(f"r7 {corner} {name} = {value:.4g}")
+    if "r5" in arguments.runs:
+        print(f"r5 core from {ngspice.core_netlist()}")
+        for corner in ngspice.corners():
+            found = headroom(corner)
+            print(f"r5 {corner} " + " ".join(f"{name} = {found[name]:.4g}" for name in
+                                            ("vx_v", "feed_margin_v", "switch_vds_min_v", "lo_gates_mv")))
     if "r2" in arguments.runs and not arguments.samples:
         for corner in ngspice.corners():
             print(f"r2 {corner} threshold_mv = {comparator(corner):.4f}")

@@ -37,7 +37,7 @@ print gm id
     return found["gm"], found["id"], resistance
 
 
-def spectrum_plot(folder, gain):
+def spectrum_plot(folder, gain, netlist):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -54,7 +54,7 @@ def spectrum_plot(folder, gain):
     axis.set_ylim(-120, 10)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("ifp - ifn (dB re 1 mV peak)")
-    axis.set_title(f"IF spectrum, {CORNER}, schematic, two 1 mV RF tones, gain {gain:.2f} dB")
+    axis.set_title(f"IF spectrum, {CORNER}, {netlist} core, two 1 mV RF tones, gain {gain:.2f} dB")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     PLOT.parent.mkdir(exist_ok=True)
@@ -64,12 +64,15 @@ def spectrum_plot(folder, gain):
 def main():
     corner = ngspice.corners()[CORNER]
     folder = OUT / "conv"
-    ngspice.bench(ngspice.ROOT / "bench" / "conv.sp", corner, LEAVES, folder)
+    core = ngspice.core_netlist()
+    netlist = "schematic" if core == ngspice.SCHEMATIC_CORE else "extracted"
+    ngspice.bench(ngspice.ROOT / "bench" / "conv.sp", corner, LEAVES, folder, core=core)
     figures = post.conv(folder)
+    # gm is probed on the schematic core, whose devices keep their names
     gm, current, resistance = operating_point(corner)
     ideal = 20 * math.log10(2 / math.pi * gm * resistance)
-    spectrum_plot(folder, figures["gain_db"])
-    print(f"corner = {CORNER} (schematic)")
+    spectrum_plot(folder, figures["gain_db"], netlist)
+    print(f"corner = {CORNER}, core from {core} ({netlist}); gm from the schematic core")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"gm_ms = {gm * 1e3:.4g}")
