@@ -23,7 +23,7 @@ xnd nd ibias vss vss sg13_lv_nmos w=16u l=4u ng=4
 xndc pdr vgsw nd vss sg13_lv_nmos w=3.6u l=0.13u ng=1
 * the same cascode, so nd sits at the reference's drain voltage whatever the supply
 xpdr pdr pdr vdd vdd sg13_lv_pmos w=19.2u l=4u ng=4
-xpdac idac pdr vdd vdd sg13_lv_pmos w=37.6u l=4u ng=8
+xpdac idac pdr vdd vdd sg13_lv_pmos w=37.2u l=4u ng=8
 * long pair, so the 40 uA copy barely follows its drain at idac
 
 * PMOS feed of the vgsw replica (vbpw line)
