@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan.
 They worked concrete cases through it and reported only faults they could show. The table keeps each finding,
 what was changed, and which test or run now covers it. A second round of cases, also found by reading the plan,
-follows as S1 to S3. Runs named "now" exist in this release. Runs named "with the corners" come with the
-release that closes corners and mismatch and draws the core, and are listed in ``signoff/pending`` until then.
+follows as S1 to S3. The review of the drawn core, the model and the CI cost added N1 to N5, and the first
+circuit's crossing runs added X1 and X2. Every run named in the last column exists in this release.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +31,8 @@ release that closes corners and mismatch and draws the core, and are listed in `
      - The comparator as a whole is held to 1.0 mV sigma: inputs of 120 um2, latch NMOS of 18 um2 and PMOS of
        6 um2, a weak tail so the inputs integrate before the latch engages. The low-pass has 2.6 pF a side, three
        times the comparator's 0.8 pF input while it evaluates.
-     - Now: ``bench/comp_ramp.sp`` gave 0.875 mV sigma over eight samples at typical, and ``make review`` runs
-       the comparator through the real ``sutmix_lpf`` with a slow ramp at each corner. With the corners: the
-       same bench on 24 samples.
+     - ``make review-r2`` runs the comparator through the real ``sutmix_lpf`` on a slow ramp, 24 samples at each
+       corner: 0.656 mV, 0.644 mV and 0.779 mV sigma at tt, ss and ff, worst 1.84 mV (README).
    * - R3
      - The DAC's 15 to 16 carry and the mirror chain from ``ibias`` to the unit had no mismatch share. Weak-inversion
        mirrors at -40 C give 3.5% to 5% a stage, outside the step window.
@@ -47,23 +46,24 @@ release that closes corners and mismatch and draws the core, and are listed in `
      - blocks landing on a 2-core machine
      - The low-pass is switched in by ``trim_en`` only during the search, so tau can be 4 ns. The held points run in
        the same ngspice session, one transient a temperature with a stepped supply. Trim rows take six samples.
-     - Now: each bench's CPU time at typical is in the README. With the corners: a whole ``signoff run -j 2``.
+     - ``make cputime`` gives each bench's CPU time on the drawn core and the whole sign-off's total (README).
+       The held points now run in one logic-free session (N1).
    * - R5
      - The ``vgsw`` replica is the tallest stack. At slow, cold and 1.08 V the PMOS that feeds it keeps 0.07 V and
        V_X sags. The LO buffer at 1.5 mA gives too little swing at the gates.
      - risks gain, compression at ss_1v08_m40c
      - Wide switches (64 um, 5.5 uA/um at the crossing) keep ``vgsw`` low, and the PMOS that feeds the replica runs
        at gm/ID near 15 from its own gate line. The LO buffer has up to 2.0 mA.
-     - Now: the operating point at ss_1v08_m40c gives vgsw = 0.848 V with the feed PMOS at VSD 0.232 V against a
-       Vdsat of 0.118 V, and V_X = 0.258 V. The LO buffer bench prints the swing at the quad gates. With the
-       corners: the same print at both crossings.
+     - ``bench/headroom.sp`` prints the feed PMOS's VSD less Vdsat, V_X and the LO swing at the quad gates, at
+       the corners (``make review``) and at the crossings (``make crossings``). The least feed margin is 0.094 V,
+       at slow transistors with fast passives, 1.08 V and -40 C (README).
    * - R6
      - At 1.08 V the on switch is in triode through much of the LO peak at 100 mV input, costing 0.65 dB of gain,
        0.2 dB of compression and 7% of the trim step.
      - risks compression, trim_range at ss_1v08_m40c
      - PMOS bleed of 0.3 mA a side into the quad's sources lowers the load drop to 0.32 V.
-     - Now: ``compress``, ``conv`` and ``dac`` at ss_1v08_m40c in sign-off. With the corners: the slow, hot
-       crossing and a print of the lowest on-switch Vds.
+     - ``compress``, ``conv`` and ``dac`` at ss_1v08_m40c in sign-off, the same at the crossings, and the least
+       on-switch Vds over an LO cycle at 100 mV input from ``bench/headroom.sp`` (README).
    * - R7
      - A 2 pF RF coupler against the 0.35 pF gate costs 1.4 dB and puts the typical gain near the 7 dB limit.
      - risks gain_typ
@@ -82,10 +82,10 @@ release that closes corners and mismatch and draws the core, and are listed in `
      - Gain and flatness are binding on the extracted core, but the plan had no kind analog configuration and no
        extraction, so a schematic ``conv`` could pass while the drawn core misses 5 dB at the fast, hot corner.
      - risks gain, if_flatness
-     - The core is to be drawn with DRC, LVS and extraction in a kind analog configuration, and ``conv`` is then to
-       run the whole mixer around the extracted core at all three corners.
-     - Not built yet. The layout stands in ``signoff/pending``, and every gain figure of this release says
-       schematic.
+     - The core is drawn (``layout/sutmix_core.py``) and judged in ``signoff/sutmix_core.toml`` (kind analog) with
+       DRC, LVS and ``conv`` around the extracted core at the three corners.
+     - ``signoff run signoff/sutmix_core.toml`` in ``make test``. Every bench of ``signoff/sutmix.toml`` also
+       simulates the extracted core.
    * - S2
      - The plan's 1:50 replica is so small that its own mismatch moves every quad and load current together, and
        the headroom at slow, cold and 1.08 V goes with it. No mismatch row looked at compression.
@@ -104,3 +104,53 @@ release that closes corners and mismatch and draws the core, and are listed in `
      - Now: the logic testbench checks a one-cycle load, a start held for 40 cycles and ``done`` (row
        ``logic_bench``), and the ``trim`` bench restores the found code with a one-cycle load pulse before the held
        runs.
+   * - N1
+     - One trim sample cost about one CPU second per ns of LO-on transient, and with an extracted core the whole
+       sign-off would pass 200 CPU minutes, about 125 minutes of CI on two cores.
+     - blocks landing on a 2-core machine
+     - The search session ends at ``done``. The residual and the four held points run in one session without the
+       logic, with the found code on the code pins. The quad-gate fault is aimed at ``gain_typ``. The core is
+       simulated from our own finger-merged netlist, since Magic's one device a finger made ``conv`` 1.9 times
+       slower.
+     - ``make cputime`` on the drawn core (README).
+   * - N2
+     - With the core drawn, the trim bench still included the schematic core through ``bench/sutmix_tb.inc``, and
+       its threshold-shift probe sat in a device that extraction renames.
+     - risks offset_raw, trim_residual, trim_held
+     - The trim bench lists ``sutmix_core`` in ``cell``, takes the core only from ``$SIGNOFF_NETLIST``, prints
+       which netlist it ran, and probes a device in ``sutmix_bias``.
+     - The trim rows in ``signoff run signoff/sutmix.toml``, whose run folders show the printed netlist.
+   * - N3
+     - A model gain of (2/pi) gm RL with the resistor's 449 ohm reads 0.8 dB high, because the load with the quad
+       switching is near 410 ohm, and a transconductor polynomial alone makes IIP3 optimistic at the slow corner.
+     - risks model_gain, iip3
+     - The model takes the IF load with the quad switching, the switching efficiency from a transconductor and
+       quad bench, the capacitance from the extracted netlist, and the quad's on-resistance.
+     - Comes with the model, which is listed in ``signoff/pending``.
+   * - N4
+     - Each load split into two series segments adds two contact heads, so RL rises 3.9% and the fast corner's
+       step passes 1.5 mV. LVS merges series resistors and passes it.
+     - risks trim_lsb at ff_1v32_105c
+     - The loads are two parallel segments of w = 2 um a side, interdigitated with dummies.
+     - ``dac`` at every corner on the drawn core with six samples in sign-off.
+   * - N5
+     - The kind analog configuration had no locked limits file, its LVS could not find the core's children, and
+       its ``conv`` deck could not find the bias, LO buffer, low-pass and comparator.
+     - blocks the DRC and LVS sign-off of the core
+     - ``signoff/sutmix_core.toml`` includes the copy of the locked ``sutmix_core.limits.toml`` and lists the
+       other leaf blocks with ``layout = ""``. The layout fault is a via left out, which LVS catches.
+     - ``signoff run signoff/sutmix_core.toml`` in ``make test``, with its fault.
+   * - X1
+     - At slow process, 105 C and 1.08 V the trim reach was 19.85 mV, because the mirrors from ``ibias`` to the
+       DAC unit copied 6.6% low at 1.08 V.
+     - risks trim_range over the specified range
+     - The DAC has its own chain: reference and copy under one switch-replica cascode, a 4 um PMOS pair, and
+       dump switches that keep each unit's drain up. The step is centred between the two crossings.
+     - Own rows ``trim_range_slow_hot`` and ``trim_lsb_slow_hot`` (six samples) in sign-off, and ``make
+       crossings``.
+   * - X2
+     - At fast process, -40 C and 1.32 V the step was 1.531 mV, from the same mirrors copying 5% high.
+     - risks trim_lsb over the specified range
+     - As X1.
+     - Own rows ``trim_lsb_fast_cold`` and ``trim_range_fast_cold`` (six samples) in sign-off, and ``make
+       crossings``.

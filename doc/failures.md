@@ -91,13 +91,15 @@ about -2% and +1.3% (its drain is on the PMOS diode, so it follows the supply), 
 +0.6%, and the DAC unit itself about -0.9% and +0.8%. The DAC now has its own chain in `sutmix_bias`: the
 reference and its copy each sit under the same switch-replica cascode on `vgsw`, so both drains are at V_X, and
 the PMOS pair is 4 um long. The unit then copies -1.7% and +1.4% at typical, and the step at the two crossings
-came to 1.322 mV and 1.473 mV (schematic, `make crossings`) after the step was centred between them.
+came to 1.322 mV and 1.473 mV (schematic, `make crossings`) after the step was centred between them. On the
+drawn core the fast, cold crossing read 1.486 mV, so the copy was lowered by another 1% (`xpdac` 37.2 um), which
+gave a reach of 20.43 mV and a step of 1.471 mV at the two crossings in `dac` runs of the extracted core.
 
 What is left is the DAC unit's own output conductance (about 7.5% per volt at 10 um) and the quad's share of the
 IF load, which falls from about 4.9 kohm at -40 C to 3.7 kohm at 105 C. Two further tries, cascodes of 0.2 um
 with a 6 um PMOS pair, and DAC switches three times wider, moved no figure by more than 0.3% in an operating
 point. A cascoded DAC unit does not fit 1.08 V at the slow, cold corner, since its switch gate would need about
-1.07 V. The reach and step keep 1.8% of margin at those two crossings, not the 3% that was aimed at.
+1.07 V. The reach and step keep about 2% of margin at those two crossings, not the 3% that was aimed at.
 
 ## A measure's result vanished after linearize
 In `bench/compress.sp` the pin amplitude from `meas` was read after `linearize`, which makes a new plot, so the
@@ -109,3 +111,35 @@ Windows of 10 ns in place of 20 ns would have cut the `dac` bench from 46 to 30 
 mismatch sample at ss_1v08_m40c the 15 to 16 step moved from 1.330 mV to 1.279 mV and the reach by 0.8%, since
 the IF offset still drifts with the RF gate bias (13 kohm into 4 pF) in the first 50 ns. The bench keeps its
 20 ns windows.
+
+## The drawn core lost 1.2 dB of gain
+The first layout gave 7.84 dB at typical in `conv` against 8.99 dB for the schematic. Taking the wiring
+capacitors of one group of nets out of the extracted netlist at a time gave back 0.65 dB for the quad's sources
+(`xp`, `xn`, 101 fF each against a 20 fF estimate), 0.26 dB for the LO gate lines, 0.19 dB for the IF nodes and
+0.15 dB for the transconductor gates. The `xp`/`xn` trunks ran from the transconductor past the quad and the
+filter capacitors up to the bleed PMOS beside the loads. The bleed PMOS now sits between the transconductor and
+the quad in its own n-well, `xp`/`xn` are short Metal3 risers (49 fF each), and the LO and IF lines are spaced and
+lifted to higher metal. The finger-merged netlist of the second layout gives 8.92 dB at typical.
+
+## Magic's netlist was slow and read low
+Magic writes one device a finger, 306 in the core. `conv` took 48 CPU seconds around it against 26 for the
+schematic, and gave 0.54 dB less gain than the same netlist with the fingers of each device merged (0.34 dB of it
+in the quad, 0.16 dB in the transconductor), since the model treats sixteen one-finger devices differently from one
+sixteen-finger device. `layout/merge_fingers.py` merges the fingers of each device, adds up their junction areas
+and keeps every wiring capacitor. Sign-off simulates that netlist (`extracted`), checks it against the schematic
+and against Magic's capacitance, and `conv` runs in 14 CPU seconds around it.
+
+## signoff extract copied the merged netlist back
+With `extracted` set in `signoff/sutmix_core.toml`, `signoff extract` on that configuration copies the named
+netlist instead of extracting the layout, so the merged netlist was made from itself and went stale after a
+layout change (4.0 dB in `conv`). Magic's extraction now runs from `layout/magic.toml`, which names no extracted
+netlist.
+
+## The DAC settled with a 4 ns tail
+On the drawn core the `dac` bench read the 15 to 16 step at 0.43 mV to 1.17 mV at the crossings against a step
+near 1.4 mV, and the trim search on the schematic core (seed 3, typical) stopped at code 16 with 2.5 mV left.
+After each code step the IF level crept for about 20 ns, and more slowly on the drawn core. A unit whose switch opens pulls its drain down to vss and its long channel into
+triode, and when the switch closes again the channel charge is taken from the `idac` gate line, which carries
+0.33 pF of wiring in the layout and settles through the reference's 1/gm. Each bit now has a dump switch that
+steers its idle units to vdd, so no unit leaves saturation. The step and the 15 to 16 step then agreed within
+0.5% on the drawn core, and the same sample's search on the schematic core ended at code 18 with 0.35 mV left.
