@@ -31,8 +31,9 @@ SEARCH_NS = 266
 
 # held session, each point from its own operating point, in ns
 PRECHARGE_NS = 20
-# 25.004 LO periods on the 40 ps grid, so the LO ripple leaves under 2e-4 of its amplitude in the mean
-WINDOW = (40, 50.64)
+# 25.004 LO periods on the 40 ps grid, so the LO ripple leaves under 2e-4 of its amplitude in the mean.
+# The level still creeps by about 0.03 mV from 40 ns to 150 ns as the low-pass settles, so we read it late.
+WINDOW = (90, 100.64)
 HELD_TEMPS = {"cold": -40, "hot": 105}
 HELD = (1.08, 1.32)
 

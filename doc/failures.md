@@ -143,3 +143,12 @@ triode, and when the switch closes again the channel charge is taken from the `i
 0.33 pF of wiring in the layout and settles through the reference's 1/gm. Each bit now has a dump switch that
 steers its idle units to vdd, so no unit leaves saturation. The step and the 15 to 16 step then agreed within
 0.5% on the drawn core, and the same sample's search on the schematic core ended at code 18 with 0.35 mV left.
+
+## The held points read before the low-pass had settled
+The logic-free held session first averaged each point over 40 ns to 50.64 ns. Against the three-session bench
+it replaced, on the schematic core at typical with seed 3, the held level at 105 C and 1.32 V differed by
+0.11 mV (-0.079 mV against -0.189 mV), where every other figure agreed within 0.075 mV. Reading the same session
+at three windows showed every point still creeping by about 0.03 mV between 40 ns and 150 ns, as the low-pass
+hold capacitors pull on the IF nodes through their 100 kohm paths. The window now starts at 90 ns, where the
+largest difference to the old bench is 0.084 mV (at the same point). It costs the trim bench 82 CPU seconds a
+sample on the drawn core (233 s against 151 s).
