@@ -222,6 +222,18 @@ def core_source(netlist):
     return found[0]
 
 
+def core_kind(path):
+    """extracted or schematic, from the comment lines just above the core's .subckt line."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    start = next(index for index, line in enumerate(lines) if CORE_SUBCKT.match(line))
+    comments = []
+    for line in reversed(lines[:start]):
+        if not line.startswith("*"):
+            break
+        comments.append(line.lower())
+    return "extracted" if any("extracted" in line for line in comments) else "schematic"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v20_27c"))
@@ -250,7 +262,8 @@ def main():
             core = (arguments.core or SCHEMATIC_CORE).resolve()
             netlist = folder / "cells.spice"
             netlist.write_text(ngspice.cells(*LEAVES) + f".include {core}\n")
-        print(f"trim: core from {core_source(netlist)}")
+        source = core_source(netlist)
+        print(f"trim: core from {source} ({core_kind(source)})")
         found = run(header, netlist, folder, arguments.inject_ua)
     except (OSError, subprocess.TimeoutExpired, ngspice.SimulationError, measure.MeasurementError) as error:
         sys.exit(f"trim: {error}")

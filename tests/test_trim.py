@@ -150,6 +150,14 @@ def test_core_source_follows_includes(tmp_path):
         trim.core_source(netlist)
 
 
+def test_core_kind_reads_the_comment_above_the_subckt(tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* sg13g2 cells\n.subckt other a\n.ends\n* sutmix_core, extracted by the project\n"
+                         "* sutmix_core\n.subckt sutmix_core vdd vss\n.ends\n")
+    assert trim.core_kind(extracted) == "extracted"
+    assert trim.core_kind(trim.SCHEMATIC_CORE) == "schematic"
+
+
 def test_signoff_without_the_core_in_its_netlist_stops_before_simulating(tmp_path, monkeypatch, capsys):
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(f".include {ngspice.ROOT / 'spice' / 'sutmix_bias.sp'}\n")
