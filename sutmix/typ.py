@@ -30,8 +30,12 @@ print gm id
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
     found = ngspice.figures(ngspice.bench(path, corner, LEAVES, path.parent))
-    load = re.search(r"(?m)^xrlp .* rppd (w=\S+ l=\S+)", (ngspice.ROOT / "spice" / "sutmix_load.sp").read_text())[1]
-    deck = f"* load resistance\n{ngspice.header(corner)}vtest a 0 1\nxrl a 0 0 rppd {load} b=0\n" \
+    # the P-side load is its parallel segments
+    segments = re.findall(r"(?m)^xrlp\d* .* rppd (w=\S+ l=\S+)", (ngspice.ROOT / "spice" / "sutmix_load.sp").read_text())
+    if not segments:
+        raise ngspice.SimulationError("spice/sutmix_load.sp: no xrlp load resistor")
+    resistors = "".join(f"xrl{index} a 0 0 rppd {size} b=0\n" for index, size in enumerate(segments))
+    deck = f"* load resistance\n{ngspice.header(corner)}vtest a 0 1\n{resistors}" \
            ".control\nop\nlet resistance = -1/i(vtest)\nprint resistance\n.endc\n.end\n"
     resistance = ngspice.figures(ngspice.run(deck, OUT / "rl"))["resistance"]
     return found["gm"], found["id"], resistance
