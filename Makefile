@@ -34,7 +34,7 @@ typ: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.typ
 
 trim: all $(CORE_NETLIST)
-	$(PYTHON) -m sutmix.trim --dir build/trim/tt --corner tt_1v20_27c
+	$(PYTHON) -m sutmix.trim --dir build/trim/tt --corner tt_1v20_27c --core $(CORE_NETLIST)
 
 blocks: all
 	$(PYTHON) -m sutmix.blocks --corner tt_1v20_27c

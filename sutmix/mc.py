@@ -27,10 +27,11 @@ def summary(name, values):
     values = np.array(values)
     if len(values) < 2:
         raise measure.MeasurementError(f"{name}: fewer than two seeds gave a value")
-    line = f"{name}: mean {values.mean():+.4g}, sigma {values.std(ddof=1):.4g}, " \
-           f"worst {values[np.argmax(abs(values))]:+.4g}"
-    if name in LIMITS:
-        sense, limit = LIMITS[name]
+    sense, limit = LIMITS.get(name, (None, None))
+    # worst is the value nearest its limit, or the largest in size for a figure with none
+    worst = {"max": values.max(), "min": values.min()}.get(sense, values[np.argmax(abs(values))])
+    line = f"{name}: mean {values.mean():+.4g}, sigma {values.std(ddof=1):.4g}, worst {worst:+.4g}"
+    if sense:
         failing = np.count_nonzero(values > limit if sense == "max" else values < limit)
         line += f", {failing} of {len(values)} past the {sense} of {limit}"
     return line

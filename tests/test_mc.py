@@ -10,6 +10,11 @@ def test_summary_takes_the_largest_magnitude_in_both_orders():
         assert "mean +0" in line
 
 
+def test_summary_worst_is_the_value_nearest_the_limit():
+    assert "worst +19.9" in mc.summary("range_mv", [20.5, 19.9, 21.0])
+    assert "worst +1.45" in mc.summary("lsb_mv", [1.30, 1.45, 1.40])
+
+
 def test_summary_counts_the_seeds_past_a_limit():
     assert "2 of 4 past the max of 10" in mc.summary("lo_mv", [3.0, 10.5, 12.0, 9.9])
     assert "1 of 3 past the min of 20" in mc.summary("range_mv", [20.5, 19.9, 21.0])

@@ -25,17 +25,24 @@ sits near VDD - 0.34 V.
 
 | Command | What it does |
 |---|---|
-| `make typ` | the whole mixer at typical: IF spectrum (doc/typ_spectrum.png), gain against (2/pi) gm RL |
-| `make test` | pytest, then `signoff run signoff/sutmix.toml` whole |
-| `make gmid` | sg13_lv swept into gm/ID tables (build/gmid/*.csv, doc/gmid.png) |
+| `make typ` | the whole mixer at typical around the extracted core: IF spectrum (doc/typ_spectrum.png), gain against (2/pi) gm RL |
+| `make test` | pytest, the kit-rule scripts on the drawn core, then `signoff run` on `signoff/sutmix.toml` and `signoff/sutmix_core.toml` |
+| `make core.gds` | draws `sutmix_core`, runs sign-off's DRC, LVS and extraction and the kit-rule scripts, renders doc/core_layout.png |
 | `make trim` | the tester procedure at typical: start the search, read back the 5-bit code |
-| `make review` | the review runs without a locked row (R2 and R7); `make review-r1` runs the R1 step sweep |
+| `make crossings` | `conv`, `compress`, `dac`, `lo_leak` and `headroom` once at each crossing of process, passives, supply and temperature |
+| `make mc` | `lo_leak` on 100 seeds at typical and `dac` on 30 seeds at ss_1v08_m40c |
+| `make review` | the review runs without a locked row (R2 without mismatch, R5/R6 at the corners, R7); `make review-r2` runs R2 on 24 samples a corner, `make review-r1` the R1 step sweep |
+| `make cputime` | CPU time of each sign-off bench on the extracted core, and the whole sign-off's estimate |
+| `make gmid` | sg13_lv swept into gm/ID tables (build/gmid/*.csv, doc/gmid.png) |
 
 `make typ` and `make test` do all set-up on a fresh machine from a clone. They need the tools of the machine
-image (ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`) and `signoff`, the project's
-sign-off command, which is a tool the project needs and does not ship. Only a run whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is on the list in `signoff/pending`.
-`.ci/run` makes the Python venv (numpy, scipy, matplotlib, gdstk, pytest) and calls `make test`.
+image (ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`) and
+`signoff`, the project's sign-off command, which is a tool the project needs and does not ship. Only a run whose
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the list in
+`signoff/pending`. `.ci/run` makes the Python venv (numpy, scipy, matplotlib, gdstk, pytest) and calls
+`make test`. The sign-off, `make typ`, `make trim`, `make crossings`, `make mc`, `make review` and
+`make cputime` simulate the core from its extracted netlist, which they draw and extract first. `make review-r1`
+and `make review-r2` run on the schematic. Every figure below says which netlist it came from.
 
 ## Ports
 
@@ -57,71 +64,164 @@ bit. A one-clock `load` pulse while idle restores a stored code, which is kept a
 
 ## Results
 
-Every figure below is from the schematic (the core is not drawn yet, so nothing here is extracted). The rows
-come from one whole `signoff run signoff/sutmix.toml` of this release, on 7 cores, which ended `SIGNOFF OPEN`
-with every failing item on the pending list. Samples are mismatch draws with fixed seeds.
+Every row below is judged on the extracted core (the finger-merged netlist of the drawn `sutmix_core`, see
+below) with the other blocks from their schematics. The figures come from one whole `signoff run` of each
+configuration of this release, which ended `SIGNOFF OPEN` with every failing item on the pending list. Samples are
+mismatch draws with fixed seeds. The trim rows run at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V
+at -40 C and 105 C.
 
 | Row (specification limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_105c |
 |---|---|---|---|
-| Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.89 dB | 10.21 dB | 7.16 dB |
-| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | 0.59 dB | 0.81 dB | 0.43 dB |
-| Gain change at 100 mV peak differential (at most 1 dB) | 0.11 dB | 0.15 dB | 0.08 dB |
-| Gain change at 100 mV, four samples (own row, at most 1 dB) | | 0.150 to 0.158 dB | |
-| Power with the LO buffer (at most 6 mW, typical) | 5.30 mW | | |
-| LO at the IF output, 16 samples (at most 10 mV peak differential) | 0.16 to 3.27 mV | | |
-| Trim reach from mid-scale, 6 samples (at least 20 mV) | 21.39 to 21.84 mV | 20.33 to 20.84 mV | 22.10 to 22.52 mV |
-| Trim step, 6 samples (at most 1.5 mV) | 1.388 to 1.416 mV | 1.318 to 1.351 mV | 1.435 to 1.461 mV |
-| IF offset before trim, 6 samples (reported) | 0.23 to 5.31 mV | 0.13 to 5.35 mV | 0.29 to 5.31 mV |
-| Offset after the search at 27 C and 1.2 V, 6 samples (at most 5 mV) | 0.04 to 1.22 mV | 0.06 to 1.04 mV | 0.05 to 1.19 mV |
-| Offset with the code held, 1.08 V and 1.32 V at -40 C and 105 C (at most 8 mV) | 0.08 to 1.40 mV | 0.17 to 1.22 mV | 0.09 to 1.32 mV |
+| Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.92 dB | 10.25 dB | 7.21 dB |
+| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | 0.65 dB | 0.86 dB | 0.50 dB |
+| Gain change at 100 mV peak differential at the pins (at most 1 dB) | 0.12 dB | 0.17 dB | 0.10 dB |
+| Gain change at 100 mV, four samples (own row, at most 1 dB) | | 0.161 to 0.187 dB | |
+| Power with the LO buffer (at most 6 mW, typical) | 5.40 mW | | |
+| LO at the IF output, 16 samples (at most 10 mV peak differential) | 0.63 to 3.75 mV | | |
+| Trim reach from mid-scale, 6 samples (at least 20 mV) | 21.55 to 21.83 mV | 21.03 to 21.38 mV | 22.03 to 22.25 mV |
+| Trim step, 6 samples (at most 1.5 mV) | 1.391 to 1.409 mV | 1.357 to 1.380 mV | 1.422 to 1.436 mV |
+| Trim reach at 105 C, 6 samples (own row, at least 20 mV) | | 20.33 to 20.57 mV | |
+| Trim step at 105 C, 6 samples (own row, at most 1.5 mV) | | 1.313 to 1.328 mV | |
+| Trim reach at -40 C, 6 samples (own row, at least 20 mV) | | | 22.66 to 23.02 mV |
+| Trim step at -40 C, 6 samples (own row, at most 1.5 mV) | | | 1.463 to 1.486 mV |
+| IF offset before trim, 6 samples (reported) | 0.22 to 1.52 mV | 0.21 to 1.54 mV | 0.23 to 1.49 mV |
+| Offset after the search, 6 samples (at most 5 mV) | 0.08 to 1.81 mV | 0.03 to 1.91 mV | 0.04 to 1.75 mV |
+| Offset with the code held, 6 samples (at most 8 mV) | 0.27 to 1.94 mV | 0.22 to 2.07 mV | 0.18 to 1.85 mV |
 | DSB noise figure, estimate from .noise (stretch, at most 14 dB) | 5.9 dB | 4.7 dB | 7.3 dB |
 | Trim logic testbench failures, unknown outputs after reset (0, 0) | 0, 0 | | |
+| Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.92 dB | 10.25 dB | 7.21 dB |
+
+The own rows at 105 C run on the slow corner's devices, resistors and 1.08 V supply, and those at -40 C on the
+fast corner's at 1.32 V. They are the two crossings where the trim step sat closest to its window.
+
+The first six seeds happen to give small raw offsets on the drawn core (at most 1.54 mV). The 100-seed record
+below has 2.63 mV sigma. On seeds 2 and 5 the comparator's own offset moved the search one code past the nearest,
+which gives the largest residuals (1.12 mV and 1.81 mV at typical).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one
 way and then the other, takes `.noise` at 100 MHz, and scales the excess noise of the held circuit by pi^2/8 for
 commutation with both sidebands. A check in `tests/test_kit.py` shows that the kit's rppd makes its thermal noise
-in `.noise`.
+in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on the schematic,
+but their run folders show the extracted core in the netlist they simulated.
 
 Not met or not built yet, and listed in `signoff/pending`: the Python model and its gain agreement (`make model`),
-the IIP3 stretch figure from it, the OpenROAD flow of the trim logic and its slack rows, the drawn and extracted
-core, the two kit-rule scripts, the faults that come with the model and the layout, the crossing runs, and the
-24-sample comparator run.
+the IIP3 stretch figure from it and the fault that comes with it, the OpenROAD flow of the trim logic and its
+slack rows, and the datasheet. Two more items stay open there. The drawn-core configuration's gain row fails in
+sign-off because its `conv` deck also holds the bias, LO buffer, low-pass and comparator, which are not drawn
+(its figures are in the last row of the table and stand in). The reach and step keep about 2% of margin at the two
+crossings, not the 3% that was aimed at (see "Trim step followed the supply" in doc/failures.md).
 
-`make typ` at tt_1v20_27c gave 8.93 dB against 11.27 dB for (2/pi) gm RL, with gm = 12.8 mS of one
-transconductor device at 1.04 mA and RL = 449 ohm from the kit's rppd. The 2.3 dB difference is the RF coupler and
-pin loss (1.1 dB from `make review`), the LO slope and the capacitance at the quad's sources, the output
-conductance of the short switches (the LO-on load is near 410 ohm), and the IF pole.
+`make typ` at tt_1v20_27c around the extracted core gave 8.92 dB against 11.26 dB for (2/pi) gm RL, with
+gm = 12.8 mS of one transconductor device at 1.04 mA (schematic operating point) and RL = 448 ohm from the kit's
+rppd. The 2.3 dB difference is the RF coupler and pin loss (1.0 dB from `make review`), the LO slope and the
+capacitance at the quad's sources, the output conductance of the short switches (the LO-on load is near
+410 ohm), and the IF pole.
 
 ![IF spectrum](doc/typ_spectrum.png)
 
-### Review runs and block benches
+## The drawn core
+
+`layout/sutmix_core.py` draws `sutmix_core` as one cell of 232.48 um by 141.20 um (32,826 um2) from the kit's
+PCells, which KLayout writes one at a time into build/layout/pcells. The cell is mirror-symmetric about a
+vertical axis with the P side on the left. From the supply rail down it holds the load resistors, the IF filter
+capacitors, the quad, the bleed PMOS in their own n-well, the transconductor pair and the trim DAC, with the RF
+couplers at the outer edges beside the pins.
+
+| Group | Arrangement |
+|---|---|
+| transconductor pair | each device in two halves, A B B A, dummies at the ends |
+| quad | the two pairs that share a source interleaved, the pairs mirrored about the axis |
+| load resistors | two parallel segments a side, interdigitated A B B A between dummy segments |
+| bleed PMOS | halves A B B A, between the transconductor and the quad so that `xp` and `xn` stay short |
+| trim DAC | 86 units in an array with the reference at the centre, each bit symmetric about it, P and N interleaved; a row of dump switches above the bit switches |
+
+Substrate ties ring the transconductor, the quad and the DAC. `make core.gds` gave DRC clean in the kit's KLayout
+deck, LVS matched, the largest distance from an N+ area to a substrate tie 10.19 um (LU.b allows 20 um) and no
+wide-metal spacing violation (smallest wide-line space 0.40 um on Metal4 against 0.24 um). The two kit-rule
+scripts (`layout/kit_rules.py`) fail on a violation, and `tests/test_kit_rules.py` draws small cells with known
+violations for each.
+
+Magic writes one device a finger (306 in the core), which made `conv` 1.9 times slower than the schematic and read
+0.54 dB low against the same netlist with the fingers of each device merged. Sign-off therefore simulates
+`build/extracted/sutmix_core_merged.spice`, which `layout/merge_fingers.py` makes from Magic's netlist with every
+wiring capacitor kept, and which sign-off holds to the schematic and to Magic's capacitance. The planted layout
+fault (`tests/faults/core_bleed_via_missing.patch`, a Via2 left out between the N-side bleed drains and `xn`) is
+caught by LVS.
+
+![Core layout](doc/core_layout.png)
+
+## Crossings
+
+`make crossings` runs the short benches once, without mismatch, around the extracted core. The table is from
+that run on this release. The power is at each crossing's own supply.
+
+| Crossing | Gain | 200 MHz flatness | Power | Gain change at 100 mV | Pin amplitude | Reach | Step | 15 to 16 step | LO at IF | IF offset |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, wcs passives, 1.08 V, 105 C | 6.78 dB | 0.86 dB | 4.05 mW | 0.126 dB | 99.4 mV | 20.43 mV | 1.318 mV | 1.325 mV | 0.55 mV | -0.65 mV |
+| ff, bcs passives, 1.32 V, -40 C | 10.63 dB | 0.47 dB | 7.09 mW | 0.120 dB | 98.6 mV | 22.79 mV | 1.471 mV | 1.479 mV | 0.82 mV | -0.73 mV |
+| ff, bcs passives, 1.08 V, 105 C | 6.63 dB | 0.49 dB | 5.16 mW | 0.133 dB | 99.3 mV | 20.98 mV | 1.354 mV | 1.361 mV | 0.67 mV | -0.67 mV |
+| ss, bcs passives, 1.08 V, -40 C | 9.74 dB | 0.47 dB | 4.99 mW | 0.144 dB | 99.0 mV | 21.36 mV | 1.379 mV | 1.387 mV | 0.70 mV | -0.68 mV |
+| ff, wcs passives, 1.32 V, 105 C | 7.71 dB | 0.89 dB | 5.71 mW | 0.118 dB | 99.2 mV | 21.95 mV | 1.417 mV | 1.424 mV | 0.62 mV | -0.70 mV |
+
+The gain keeps at least 1.63 dB over its 5 dB limit at every crossing, so the LO buffer was left as it is. The
+reach and step keep 2.2% and 1.9% of margin at the first two crossings.
+
+## Mismatch record
+
+`make mc` on this release, around the extracted core, every seed ran. The worst is the value nearest the limit.
+That run's summary printed the largest reach (21.84 mV) as the worst, so the smallest was read again from its
+run folders after `sutmix/mc.py` was corrected.
+
+| Bench, corner, seeds | Figure | Mean | Sigma | Worst | Past the limit |
+|---|---|---|---|---|---|
+| `lo_leak`, tt_1v20_27c, 100 | LO at the IF output | 1.29 mV | 0.65 mV | 3.75 mV | 0 (at most 10 mV) |
+| | raw IF offset | -0.43 mV | 2.63 mV | +6.05 mV | (reported) |
+| `dac`, ss_1v08_m40c, 30 | trim reach | 21.29 mV | 0.22 mV | 20.89 mV | 0 (at least 20 mV) |
+| | trim step | 1.374 mV | 0.014 mV | 1.410 mV | 0 (at most 1.5 mV) |
+| | 15 to 16 step | 1.387 mV | 0.056 mV | 1.482 mV | (reported) |
+
+## Review runs
 
 | Run | Figure |
 |---|---|
-| `make review-r1`: trim at typical, no mismatch, a bench current into ifp moving the raw offset from -0.71 mV to +2.09 mV in 0.2 mV steps | every residual within 0.73 mV; the code moves 15, 16, 17 at the half-step points |
-| `make review` R7: source EMF to transconductor gate at 2.45 GHz | -1.06 dB tt, -1.01 dB ss, -1.12 dB ff (coupler 0.68 dB of it at tt) |
-| `make review` R2: comparator threshold through `sutmix_lpf`, no mismatch | -0.013 mV tt, -0.010 mV ss, +0.082 mV ff |
-| `bench/comp_ramp.sp`, eight samples at typical, run while the comparator was designed | 0.875 mV sigma, worst 1.44 mV, decision 3.2 ns after the strobe |
-| `bench/lobuf.sp` with the 64 um quad as load, ideal 20 uA tail reference, run while the buffer was designed | 514 mV tt, 527 mV ss, 475 mV ff peak differential at the gates, 1.65 to 1.91 mA |
-| operating point at ss_1v08_m40c | vgsw 0.848 V, V_X 0.258 V, replica feed PMOS VSD 0.232 V against Vdsat 0.118 V |
+| `make review-r1`: trim on the schematic core at typical, no mismatch, a bench current into ifp moving the raw offset in 0.2 mV steps | R1_RESULT |
+| `make review-r2`: comparator threshold through `sutmix_lpf`, 24 samples a corner | sigma 0.656 mV tt, 0.644 mV ss, 0.779 mV ff; worst +1.70, +1.57, +1.84 mV |
+| `make review` R2: the same without mismatch | -0.022 mV tt, -0.018 mV ss, +0.106 mV ff |
+| `make review` R7: source EMF to transconductor gate at 2.45 GHz | -1.00 dB tt, -0.95 dB ss, -1.07 dB ff (coupler 0.66 dB of it at tt) |
 
-### CPU time at typical
+R5 and R6 come from `bench/headroom.sp` around the extracted core, at the corners (`make review`) and at the
+crossings (`make crossings`). The feed margin is the VSD of the PMOS that feeds the `vgsw` replica less its
+Vdsat. The switch Vds is the least Vds of an on switch over an LO cycle with 100 mV peak differential at the pins.
 
-`make cputime` runs each sign-off bench once at tt_1v20_27c on an idle core.
+| Point | V_X | Feed margin | Least on-switch Vds | LO at the quad's gates |
+|---|---|---|---|---|
+| tt_1v20_27c | 0.287 V | 0.251 V | 0.232 V | 504 mV |
+| ss_1v08_m40c | 0.263 V | 0.107 V | 0.144 V | 467 mV |
+| ff_1v32_105c | 0.303 V | 0.410 V | 0.346 V | 510 mV |
+| ss, wcs passives, 1.08 V, 105 C | 0.275 V | 0.120 V | 0.218 V | 445 mV |
+| ff, bcs passives, 1.32 V, -40 C | 0.303 V | 0.378 V | 0.248 V | 557 mV |
+| ff, bcs passives, 1.08 V, 105 C | 0.286 V | 0.193 V | 0.192 V | 468 mV |
+| ss, bcs passives, 1.08 V, -40 C | 0.260 V | 0.094 V | 0.167 V | 481 mV |
+| ff, wcs passives, 1.32 V, 105 C | 0.307 V | 0.425 V | 0.322 V | 501 mV |
 
-| Bench | CPU seconds | Runs in sign-off |
-|---|---|---|
-| conv | 24 | 3 |
-| compress | 44 | 7 |
-| lo_leak | 21 | 16, and 16 more for its fault |
-| dac | 46 | 18 |
-| noise | 1 | 3 |
-| trim (three ngspice sessions a sample) | 583 | 18 |
+The LO swing at the quad's gates is least (445 mV peak differential) at the slow, hot, low-supply crossing, where
+the LO buffer's tail is in triode, and the gain there is 6.78 dB.
 
-That is about 3.3 CPU hours for a whole sign-off, most of it the trim. The whole run above took 53 minutes of
-wall time on 7 cores while other work shared the machine. `.ci/run` on a clean clone with an empty HOME took
-37 minutes on 8 cores, ended `SIGNOFF OPEN` and printed the same figures. A whole `signoff run -j 2` has not been
-run yet.
+Block benches run while the blocks were designed, on the schematic:
+
+| Run | Figure |
+|---|---|
+| `bench/comp_ramp.sp`, eight samples at typical | 0.875 mV sigma, worst 1.44 mV, decision 3.2 ns after the strobe |
+| `bench/lobuf.sp` with the 64 um quad as load, ideal 20 uA tail reference | 514 mV tt, 527 mV ss, 475 mV ff peak differential at the gates, 1.65 to 1.91 mA |
+
+## CPU time
+
+`make cputime` runs each sign-off bench once at tt_1v20_27c around the extracted core and counts the runs that
+each configuration needs. The table is from that run on this release, while other runs shared the machine. The
+trim runs as two ngspice sessions a sample: the search with the logic, which ends at `done`, and the residual
+and the four held points without the logic.
+
+CPU_TABLE
 
 ## Layout of the project
 
