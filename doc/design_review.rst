@@ -118,7 +118,7 @@ circuit's crossing runs added X1 and X2. Every run named in the last column exis
        its threshold-shift probe sat in a device that extraction renames.
      - risks offset_raw, trim_residual, trim_held
      - The trim bench lists ``sutmix_core`` in ``cell``, takes the core only from ``$SIGNOFF_NETLIST``, prints
-       which netlist it ran, and probes a device in ``sutmix_bias``.
+       which netlist it ran, and probes a device in ``sutmix_lobuf``.
      - The trim rows in ``signoff run signoff/sutmix.toml``, whose run folders show the printed netlist.
    * - N3
      - A model gain of (2/pi) gm RL with the resistor's 449 ohm reads 0.8 dB high, because the load with the quad

@@ -19,7 +19,13 @@ that sets performance is such a current through an rppd. The replica mirror in `
 sources at V_X = 0.28 V at the LO crossings (a diode-connected switch replica on an rppd makes `vgsw`) and copies
 the transconductor current 1:5 through a switch-replica cascode, so the transconductor keeps its headroom at
 1.08 V. PMOS bleeds of 0.3 mA a side feed the quad's sources, so the loads carry 0.7 mA and the IF common mode
-sits near VDD - 0.34 V.
+sits near VDD - 0.34 V. The DAC has its own mirror chain from `ibias`, whose reference and copy sit under one
+switch-replica cascode, so the DAC unit moves by less than 2% from 1.08 V to 1.32 V. Dump switches steer each bit's idle units
+to vdd, so every unit stays in saturation and a code step settles without a tail.
+
+The transconductor, quad, loads, bleeds and DAC form `sutmix_core`, which is drawn (`layout/sutmix_core.py`) and
+simulated from its extracted netlist. The bias, LO buffer, low-pass and comparator stay schematics, and the
+code complement comes from five kit inverters (sg13g2_inv_1) at the top level.
 
 ## Commands
 
@@ -42,7 +48,8 @@ last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything 
 `signoff/pending`. `.ci/run` makes the Python venv (numpy, scipy, matplotlib, gdstk, pytest) and calls
 `make test`. The sign-off, `make typ`, `make trim`, `make crossings`, `make mc`, `make review` and
 `make cputime` simulate the core from its extracted netlist, which they draw and extract first. `make review-r1`
-and `make review-r2` run on the schematic. Every figure below says which netlist it came from.
+runs the trim on the schematic core, and R2 simulates only the low-pass and the comparator. Every figure below says
+which netlist it came from.
 
 ## Ports
 
@@ -65,10 +72,10 @@ bit. A one-clock `load` pulse while idle restores a stored code, which is kept a
 ## Results
 
 Every row below is judged on the extracted core (the finger-merged netlist of the drawn `sutmix_core`, see
-below) with the other blocks from their schematics. The figures come from one whole `signoff run` of each
-configuration of this release, which ended `SIGNOFF OPEN` with every failing item on the pending list. Samples are
-mismatch draws with fixed seeds. The trim rows run at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V
-at -40 C and 105 C.
+below) with the other blocks from their schematics. The figures come from the clean-clone `.ci/run` of this
+release, held to two cores, whose sign-off of both configurations ended `SIGNOFF OPEN` with every failing item on
+the pending list. Samples are mismatch draws with fixed seeds. The trim rows run at 27 C and 1.2 V, and the held
+figure covers 1.08 V and 1.32 V at -40 C and 105 C.
 
 | Row (specification limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_105c |
 |---|---|---|---|
@@ -85,8 +92,8 @@ at -40 C and 105 C.
 | Trim reach at -40 C, 6 samples (own row, at least 20 mV) | | | 22.66 to 23.02 mV |
 | Trim step at -40 C, 6 samples (own row, at most 1.5 mV) | | | 1.463 to 1.486 mV |
 | IF offset before trim, 6 samples (reported) | 0.22 to 1.52 mV | 0.21 to 1.54 mV | 0.23 to 1.49 mV |
-| Offset after the search, 6 samples (at most 5 mV) | 0.08 to 1.81 mV | 0.03 to 1.91 mV | 0.04 to 1.75 mV |
-| Offset with the code held, 6 samples (at most 8 mV) | 0.27 to 1.94 mV | 0.22 to 2.07 mV | 0.18 to 1.85 mV |
+| Offset after the search, 6 samples (at most 5 mV) | 0.07 to 1.82 mV | 0.02 to 1.93 mV | 0.03 to 1.75 mV |
+| Offset with the code held, 6 samples (at most 8 mV) | 0.26 to 1.95 mV | 0.23 to 2.08 mV | 0.17 to 1.85 mV |
 | DSB noise figure, estimate from .noise (stretch, at most 14 dB) | 5.9 dB | 4.7 dB | 7.3 dB |
 | Trim logic testbench failures, unknown outputs after reset (0, 0) | 0, 0 | | |
 | Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.92 dB | 10.25 dB | 7.21 dB |
@@ -95,8 +102,9 @@ The own rows at 105 C run on the slow corner's devices, resistors and 1.08 V sup
 fast corner's at 1.32 V. They are the two crossings where the trim step sat closest to its window.
 
 The first six seeds happen to give small raw offsets on the drawn core (at most 1.54 mV). The 100-seed record
-below has 2.63 mV sigma. On seeds 2 and 5 the comparator's own offset moved the search one code past the nearest,
-which gives the largest residuals (1.12 mV and 1.81 mV at typical).
+below has 2.63 mV sigma. On seeds 2 and 5 the search ended one code past the nearest, which gives the largest
+residuals (1.12 mV and 1.82 mV at typical). A comparator threshold of about 0.5 mV and 1.2 mV the wrong way would
+do that (R2 gives 0.66 mV sigma), but the comparator of those two seeds has not been run on its own.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one
 way and then the other, takes `.noise` at 100 MHz, and scales the excess noise of the held circuit by pi^2/8 for
@@ -141,8 +149,8 @@ wide-metal spacing violation (smallest wide-line space 0.40 um on Metal4 against
 scripts (`layout/kit_rules.py`) fail on a violation, and `tests/test_kit_rules.py` draws small cells with known
 violations for each.
 
-Magic writes one device a finger (306 in the core), which made `conv` 1.9 times slower than the schematic and read
-0.54 dB low against the same netlist with the fingers of each device merged. Sign-off therefore simulates
+Magic writes one device a finger (306 in the core). When the core was first drawn, that made `conv` 1.9 times
+slower than on the schematic and read 0.54 dB low against the same netlist with the fingers of each device merged. Sign-off therefore simulates
 `build/extracted/sutmix_core_merged.spice`, which `layout/merge_fingers.py` makes from Magic's netlist with every
 wiring capacitor kept, and which sign-off holds to the schematic and to Magic's capacitance. The planted layout
 fault (`tests/faults/core_bleed_via_missing.patch`, a Via2 left out between the N-side bleed drains and `xn`) is
@@ -184,7 +192,7 @@ run folders after `sutmix/mc.py` was corrected.
 
 | Run | Figure |
 |---|---|
-| `make review-r1`: trim on the schematic core at typical, no mismatch, a bench current into ifp moving the raw offset in 0.2 mV steps | R1_RESULT |
+| `make review-r1`: trim on the schematic core at typical, no mismatch, a bench current into ifp moving the raw offset in 0.2 mV steps | raw offset from -0.70 mV to +2.10 mV: every residual within 0.71 mV, and the code moves from 15 to 16 between -0.70 and -0.50 mV, to 17 between +0.50 and +0.70 mV and to 18 between +1.90 and +2.10 mV, so at half steps |
 | `make review-r2`: comparator threshold through `sutmix_lpf`, 24 samples a corner | sigma 0.656 mV tt, 0.644 mV ss, 0.779 mV ff; worst +1.70, +1.57, +1.84 mV |
 | `make review` R2: the same without mismatch | -0.022 mV tt, -0.018 mV ss, +0.106 mV ff |
 | `make review` R7: source EMF to transconductor gate at 2.45 GHz | -1.00 dB tt, -0.95 dB ss, -1.07 dB ff (coupler 0.66 dB of it at tt) |
@@ -205,7 +213,8 @@ Vdsat. The switch Vds is the least Vds of an on switch over an LO cycle with 100
 | ff, wcs passives, 1.32 V, 105 C | 0.307 V | 0.425 V | 0.322 V | 501 mV |
 
 The LO swing at the quad's gates is least (445 mV peak differential) at the slow, hot, low-supply crossing, where
-the LO buffer's tail is in triode, and the gain there is 6.78 dB.
+the first circuit's LO buffer tail was seen in triode (1.35 mA against 1.76 mA at typical). The gain there is
+6.78 dB, 1.78 dB over its limit.
 
 Block benches run while the blocks were designed, on the schematic:
 
@@ -221,7 +230,21 @@ each configuration needs. The table is from that run on this release, while othe
 trim runs as two ngspice sessions a sample: the search with the logic, which ends at `done`, and the residual
 and the four held points without the logic.
 
-CPU_TABLE
+| Bench | CPU seconds a run | Runs | CPU minutes |
+|---|---|---|---|
+| conv | 13 | 3, 1 for the quad-gate fault, 3 in the drawn-core configuration | 1.5 |
+| compress | 27 | 7 | 3.1 |
+| lo_leak | 13 | 16 | 3.5 |
+| dac | 24 | 30 | 12.0 |
+| noise | under 1 | 3 | 0.0 |
+| trim | 198 | 18 | 59.4 |
+| logic | under 1 | 1, 1 for its fault | 0.0 |
+| drawn checks (`make core.gds`) | 31 | 1 a configuration, 1 for the layout fault | 1.6 |
+
+That estimates 81 CPU minutes for the whole sign-off, against the 200 allowed. An earlier `make cputime` on the
+same day gave 21 CPU seconds for conv against 13 here, so one run's CPU time can move by half with what else
+shares the machine. The clean-clone `.ci/run` of this release, held to two cores with `taskset -c 0,1` and an empty HOME, took 41 minutes of wall time
+and 80 CPU minutes, set-up, drawing and both sign-offs included. No model or flow bench is in it yet.
 
 ## Layout of the project
 
@@ -231,6 +254,7 @@ CPU_TABLE
 | bench/ | ngspice testbenches; `sutmix_tb.inc` holds the sources and loads they share |
 | rtl/ | `sutmix_trim.sv`, its d_cosim wrapper and its Icarus testbench |
 | sutmix/ | Python: ngspice runs, measurements, the trim procedure, gm/ID sweep, review runs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the drawing script of `sutmix_core`, the kit-rule scripts, the finger merge, Magic's extraction configuration and the PNG render |
+| signoff/ | the two sign-off configurations (the mixer and the drawn core), the copies of the locked limits and the pending list |
 | tests/ | pytest tests and the planted faults (tests/faults/) |
 | doc/ | the design review table, design failures, plots |
