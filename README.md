@@ -176,9 +176,8 @@ reach and step keep 2.2% and 1.9% of margin at the first two crossings.
 
 ## Mismatch record
 
-`make mc` on this release, around the extracted core, every seed ran. The worst is the value nearest the limit.
-That run's summary printed the largest reach (21.84 mV) as the worst, so the smallest was read again from its
-run folders after `sutmix/mc.py` was corrected.
+`make mc` in the clean clone of this release after its CI run, around the extracted core. Every seed ran, and
+the worst is the value nearest the limit. The same command in the work tree earlier gave the same figures.
 
 | Bench, corner, seeds | Figure | Mean | Sigma | Worst | Past the limit |
 |---|---|---|---|---|---|
@@ -226,23 +225,23 @@ Block benches run while the blocks were designed, on the schematic:
 ## CPU time
 
 `make cputime` runs each sign-off bench once at tt_1v20_27c around the extracted core and counts the runs that
-each configuration needs. The table is from that run on this release, while other runs shared the machine. The
+each configuration needs. The table is from that command in the clean clone of this release after its CI run. The
 trim runs as two ngspice sessions a sample: the search with the logic, which ends at `done`, and the residual
 and the four held points without the logic.
 
 | Bench | CPU seconds a run | Runs | CPU minutes |
 |---|---|---|---|
 | conv | 13 | 3, 1 for the quad-gate fault, 3 in the drawn-core configuration | 1.5 |
-| compress | 27 | 7 | 3.1 |
+| compress | 25 | 7 | 2.9 |
 | lo_leak | 13 | 16 | 3.5 |
-| dac | 24 | 30 | 12.0 |
+| dac | 27 | 30 | 13.3 |
 | noise | under 1 | 3 | 0.0 |
-| trim | 198 | 18 | 59.4 |
+| trim | 182 | 18 | 54.7 |
 | logic | under 1 | 1, 1 for its fault | 0.0 |
-| drawn checks (`make core.gds`) | 31 | 1 a configuration, 1 for the layout fault | 1.6 |
+| drawn checks (`make core.gds`) | 18 | 1 a configuration, 1 for the layout fault | 0.9 |
 
-That estimates 81 CPU minutes for the whole sign-off, against the 200 allowed. An earlier `make cputime` on the
-same day gave 21 CPU seconds for conv against 13 here, so one run's CPU time can move by half with what else
+That estimates 77 CPU minutes for the whole sign-off, against the 200 allowed. An earlier `make cputime` in the
+work tree on the same day gave 21 CPU seconds for conv, so one run's CPU time can move by half with what else
 shares the machine. The clean-clone `.ci/run` of this release, held to two cores with `taskset -c 0,1` and an empty HOME, took 41 minutes of wall time
 and 80 CPU minutes, set-up, drawing and both sign-offs included. No model or flow bench is in it yet.
 
