@@ -4,7 +4,6 @@ import itertools
 import resource
 import subprocess
 import sys
-import tomllib
 
 from sutmix import ngspice
 
@@ -18,9 +17,8 @@ def children_seconds():
 
 
 def configuration(path):
-    table = tomllib.loads((ngspice.ROOT / path).read_text())
-    included = tomllib.loads((ngspice.ROOT / table["include"]).read_text())
-    return table, included
+    table = ngspice.configuration(path)
+    return table, ngspice.configuration(table["include"])
 
 
 def runs(path):
@@ -76,12 +74,13 @@ def main():
     total = 0.0
     for path in CONFIGURATIONS:
         for bench, count in runs(path).items():
-            if bench.split()[0] not in seconds:
+            measured = seconds.get(bench.split()[0])
+            if measured is None:
                 print(f"{path} {bench}: not built, not measured")
                 continue
-            cost = seconds[bench.split()[0]] * count
+            cost = measured * count
             total += cost
-            print(f"{path} {bench}: {seconds[bench.split()[0]]:.0f} CPU s a run, {count} runs, {cost / 60:.1f} CPU min")
+            print(f"{path} {bench}: {measured:.0f} CPU s a run, {count} runs, {cost / 60:.1f} CPU min")
         total += seconds["layout"]
         print(f"{path} drawn checks: {seconds['layout']:.0f} CPU s")
     print(f"whole sign-off, estimate: {total / 60:.0f} CPU min")

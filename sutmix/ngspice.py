@@ -34,8 +34,8 @@ def corners():
     return {entry["name"]: Corner(**{key: entry[key] for key in entry}) for entry in table["corner"]}
 
 
-def configuration():
-    return tomllib.loads((ROOT / "signoff" / "sutmix.toml").read_text())
+def configuration(path="signoff/sutmix.toml"):
+    return tomllib.loads((ROOT / path).read_text())
 
 
 def options():
@@ -112,6 +112,11 @@ def core_netlist(schematic=False):
     return SCHEMATIC_CORE if schematic or not EXTRACTED_CORE.exists() else EXTRACTED_CORE
 
 
+def with_root(text):
+    """Deck text with $ROOT written out as the project's folder, as signoff does."""
+    return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
+
+
 def with_core(text, core):
     """Deck text with the shared surroundings written in and the core taken from the given netlist."""
     text = text.replace(f".include {SURROUNDINGS}", SURROUNDINGS.read_text())
@@ -124,7 +129,7 @@ def with_core(text, core):
 
 def bench(path, corner, names, folder, seed=None, vdd=None, temp=None, params=None, core=SCHEMATIC_CORE):
     """Run a bench deck of bench/ as signoff would: models and cells go in after its title line."""
-    text = with_core(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), Path(path).read_text()), core)
+    text = with_core(with_root(Path(path).read_text()), core)
     title, _, body = text.partition("\n")
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     deck = title + "\n" + header(corner, seed, vdd, temp) + extra + cells(*names) + body

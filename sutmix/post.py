@@ -78,8 +78,9 @@ def headroom(folder):
     """Lowest Vds of the on switch of each quad pair over the window, and the LO swing at the quad's gates."""
     names = ["ifp", "ifn", "xp", "xn", "gp", "gn", "rfp", "rfn"]
     record = measure.read_wrdata(folder / "headroom.txt", names)
-    time, ifp = whole(*record["ifp"])
-    values = {name: whole(*record[name])[1] for name in names}
+    windowed = {name: whole(*record[name]) for name in names}
+    time = windowed["ifp"][0]
+    values = {name: value for name, (_, value) in windowed.items()}
     gate_p_high = values["gp"] > values["gn"]
     on_xp = np.where(gate_p_high, values["ifp"], values["ifn"]) - values["xp"]
     on_xn = np.where(gate_p_high, values["ifn"], values["ifp"]) - values["xn"]

@@ -75,7 +75,7 @@ def deck(template, header, netlist, parameters, control):
     text = template.read_text()
     if text.count(TB_INCLUDE) != 1:
         raise ngspice.SimulationError(f"{template}: expected the line {TB_INCLUDE} once")
-    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ngspice.ROOT), text.replace(TB_INCLUDE, surroundings()))
+    text = ngspice.with_root(text.replace(TB_INCLUDE, surroundings()))
     title, _, body = text.partition("\n")
     body, count = re.subn(r"^\.end[ \t]*\n?\Z", "", body.rstrip() + "\n", flags=re.M)
     if count != 1:
@@ -120,7 +120,7 @@ def held_parameters(found, inject_ua):
 
 
 def code(record, time_s, level):
-    bits = [record[bit][1][abs(record[bit][0] - time_s).argmin()] > level for bit in BITS]
+    bits = [sample(record, bit, time_s) > level for bit in BITS]
     return sum(int(bit) << (4 - index) for index, bit in enumerate(bits))
 
 
