@@ -10,8 +10,9 @@ CORE_NETLIST := build/extracted/sutmix_core_merged.spice
 .DEFAULT_GOAL := all
 
 include rtl/Makefile.inc
+include flow/Makefile.inc
 
-.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 review-r2 crossings mc clean
+.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 review-r2 crossings mc model clean
 
 all: venv rtl netlists
 
@@ -50,6 +51,9 @@ review-r1: all
 
 crossings: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.crossings --jobs 3
+
+model: all $(CORE_NETLIST)
+	$(PYTHON) -m sutmix.model_records
 
 mc: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.mc --jobs 3

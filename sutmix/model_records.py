@@ -1,0 +1,228 @@
+"""make model: the model at each corner from its block benches, then the records too long for the transistors."""
+
+import argparse
+import math
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from sutmix import measure, model, ngspice
+
+OUT = ngspice.ROOT / "build" / "model"
+DOC = ngspice.ROOT / "doc"
+MISMATCH = ngspice.ROOT / "sutmix" / "mismatch.toml"
+CORNERS = ["tt_1v20_27c", "ss_1v08_m40c", "ff_1v32_105c"]
+SEEDS = 1000
+RNG_SEED = 7
+CURRENT_SEEDS = 40
+TONE_LEVELS_DBM = np.arange(-40.0, 1.0, 2.0)
+
+
+def fit(corner, core):
+    folder = OUT / corner
+    command = [sys.executable, "-m", "sutmix.model_bench", "--corner", corner, "--dir", str(folder), "--core", str(core)]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ngspice.ROOT)
+    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise SystemExit(f"model: the bench failed at {corner}: {done.stderr.strip()[-400:]}")
+    return ngspice.figures(done.stdout)
+
+
+# records
+
+def two_tone_sweep(parameters):
+    rows = []
+    for level in TONE_LEVELS_DBM:
+        pins = math.sqrt(2 * model.SOURCE_OHM * 1e-3 * 10 ** (level / 10))
+        if parameters.input_transfer * 2 * pins > parameters.transfer_span_v:
+            break
+        found = model.two_tone(parameters, pins)
+        rows.append((level, model.tone_dbm(found["fundamental"]), model.tone_dbm(found["im3"])))
+    return np.array(rows)
+
+
+def compression_sweep(parameters):
+    """Gain change against input amplitude, up to the 1 dB point or the fitted span, whichever comes first."""
+    largest = parameters.transfer_span_v / parameters.input_transfer
+    amplitudes = np.geomspace(5e-3, largest * 0.999, 60)
+    changes = np.array([model.compression_db(parameters, amplitude) for amplitude in amplitudes])
+    below = np.flatnonzero(changes <= -1)
+    point = None
+    if len(below):
+        index = below[0]
+        point = float(np.interp(-1, changes[index - 1:index + 1][::-1], amplitudes[index - 1:index + 1][::-1]))
+    return amplitudes, changes, point
+
+
+def quad_source_mismatch(corner, seeds):
+    """DC current difference between the quad's two sources on mismatch seeds, from the schematic core."""
+    deck = ngspice.ROOT / "bench" / "model_gm.sp"
+    probes = {name: f"@n.xcore.{block}.{name}.nsg13_{kind}[ids]" for block, name, kind in
+              (("xgm", "xmp", "lv_nmos"), ("xgm", "xmn", "lv_nmos"), ("xload", "xbp", "lv_pmos"),
+               ("xload", "xbn", "lv_pmos"))}
+    lets = "\n".join(f"let {name} = {probe}" for name, probe in probes.items())
+    title, _, body = deck.read_text().partition("\n")
+    body = body.replace(".end\n", f".control\nop\n{lets}\nprint {' '.join(probes)}\n.endc\n.end\n")
+    text = f"{title}\n.include {ngspice.SCHEMATIC_CORE}\n{body}"
+    template = OUT / "mismatch" / "quad_source.sp"
+    template.parent.mkdir(parents=True, exist_ok=True)
+    template.write_text(text)
+
+    def one(seed):
+        folder = OUT / "mismatch" / f"{corner}_{seed:03d}"
+        printed = ngspice.figures(ngspice.bench(template, ngspice.corners()[corner], ngspice.leaves(), folder, seed=seed,
+                                                params={"hold": 0, "if_p": 0.88, "if_n": 0.88}))
+        # the bleed's PMOS current is negative in ngspice's sign
+        return (printed["xmp"] + printed["xbp"]) - (printed["xmn"] + printed["xbn"])
+
+    with ThreadPoolExecutor(3) as pool:
+        return np.array(list(pool.map(one, range(1, seeds + 1))))
+
+
+def trim_statistics(figures, rng):
+    raw = rng.normal(figures["raw_offset_mean_mv"], figures["raw_offset_sigma_mv"], SEEDS) * 1e-3
+    step = rng.normal(figures["step_mean_mv"], figures["step_sigma_mv"], SEEDS) * 1e-3
+    threshold = rng.normal(0, figures["comparator_sigma_mv"], SEEDS) * 1e-3
+    carry = rng.normal(figures["carry_mean_mv"], figures["carry_sigma_mv"], SEEDS) * 1e-3
+    code, residual = model.trim_search(raw, step, threshold, carry)
+    return code, residual * 1e3
+
+
+# plots
+
+def plot_two_tone(records, parameters):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (spectrum, levels) = plt.subplots(1, 2, figsize=(9, 3.4))
+    typical = parameters["tt_1v20_27c"]
+    pins = math.sqrt(2 * model.SOURCE_OHM * 1e-3 * 10 ** (-20 / 10))
+    time, output = model.if_record(typical, [(model.RF_HZ, pins), (model.RF_HZ + model.TONE_SPACING_HZ, pins)])
+    amplitude = 2 * np.abs(np.fft.rfft(output)) / len(output)
+    frequency = np.fft.rfftfreq(len(output), time[1] - time[0])
+    shown = (frequency >= 60e6) & (frequency <= 150e6)
+    spectrum.vlines(frequency[shown] / 1e6, -140, [model.tone_dbm(max(value, 1e-12)) for value in amplitude[shown]])
+    spectrum.set_ylim(-140, 0)
+    spectrum.set_xlabel("IF frequency (MHz)")
+    spectrum.set_ylabel("dBm in 100 ohm")
+    spectrum.set_title("model, tt_1v20_27c, two tones of -20 dBm", fontsize=9)
+    for corner, rows in records.items():
+        line = levels.plot(rows[:, 0], rows[:, 1], label=f"{corner} fundamental")[0]
+        levels.plot(rows[:, 0], rows[:, 2], "--", color=line.get_color(), label=f"{corner} IM3")
+    levels.set_xlabel("input per tone (dBm, 100 ohm)")
+    levels.set_ylabel("output per tone (dBm)")
+    levels.set_title("model, fundamental and IM3", fontsize=9)
+    levels.legend(fontsize=6)
+    for axis in (spectrum, levels):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "model_two_tone.png", dpi=80)
+
+
+def plot_gain_against_if(parameters, benches):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequency = np.linspace(20e6, 600e6, 120)
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner, values in parameters.items():
+        terms = 2 / math.pi * model.gm(values) * values.input_transfer * values.efficiency
+        curve = 20 * np.log10(terms * np.abs(model.if_impedance(values, frequency)))
+        line = axis.plot(frequency / 1e6, curve, label=f"{corner} model")[0]
+        found = benches[corner]
+        axis.plot([100, 200], [found["gain_db"], found["gain_200_db"]], "o", color=line.get_color(),
+                  label=f"{corner} transistors")
+    axis.set_xlabel("IF frequency (MHz)")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.set_title("gain against IF, model beside the extracted core's conv runs", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(DOC / "gain_vs_if.png", dpi=80)
+
+
+def plot_gain_against_amplitude(sweeps, parameters, benches):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner, (amplitudes, changes, _) in sweeps.items():
+        small = model.gain_db(parameters[corner])
+        line = axis.semilogx(amplitudes * 1e3, small + changes, label=f"{corner} model")[0]
+        found = benches[corner]
+        axis.semilogx([5, 100], [found["gain_db"], found["gain_db"] + found["gain_change_db"]], "o",
+                      color=line.get_color(), label=f"{corner} transistors")
+    axis.set_xlabel("RF input (mV peak differential at the pins)")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.set_title("gain against input amplitude", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(DOC / "gain_vs_amplitude.png", dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", action="store_true", help="the schematic core even where it is drawn")
+    arguments = parser.parse_args()
+    core = ngspice.core_netlist(arguments.schematic)
+    print(f"model: core from {core}")
+    with ThreadPoolExecutor(3) as pool:
+        benches = dict(zip(CORNERS, pool.map(lambda corner: fit(corner, core), CORNERS)))
+    try:
+        parameters = {corner: model.load(OUT / corner / "parameters.json") for corner in CORNERS}
+        mismatch = tomllib.loads(MISMATCH.read_text())
+    except (OSError, tomllib.TOMLDecodeError, model.ParameterError) as error:
+        raise SystemExit(f"model: {error}")
+
+    print("| Corner | Model gain | Transistors | Error | IIP3 | Gain change at 100 mV, model / transistors | "
+          "Input 1 dB point |")
+    print("|---|---|---|---|---|---|---|")
+    records, sweeps = {}, {}
+    for corner in CORNERS:
+        values, found = parameters[corner], benches[corner]
+        records[corner] = two_tone_sweep(values)
+        sweeps[corner] = compression_sweep(values)
+        np.savetxt(OUT / corner / "two_tone.csv", records[corner], delimiter=",", fmt="%.4f",
+                   header="input_dbm,fundamental_dbm,im3_dbm")
+        amplitudes, changes, point = sweeps[corner]
+        np.savetxt(OUT / corner / "compression.csv", np.column_stack([amplitudes * 1e3, changes]), delimiter=",",
+                   fmt="%.5g", header="input_mv,gain_change_db")
+        reached = f"{point * 1e3:.0f} mV" if point else f"past {amplitudes[-1] * 1e3:.0f} mV (fitted span)"
+        print(f"| {corner} | {found['model_gain_db']:.2f} dB | {found['gain_db']:.2f} dB | "
+              f"{found['gain_error_db']:.3f} dB | {found['iip3_dbm']:.1f} dBm | "
+              f"{found['model_gain_change_db']:+.3f} / {found['gain_change_db']:+.3f} dB | {reached} |")
+
+    rng = np.random.default_rng(RNG_SEED)
+    code, residual = trim_statistics(mismatch, rng)
+    within = np.count_nonzero(np.abs(residual) <= 5)
+    print(f"trim over {SEEDS} parts: residual mean {residual.mean():+.3f} mV, sigma {residual.std(ddof=1):.3f} mV, "
+          f"worst {residual[np.argmax(np.abs(residual))]:+.3f} mV, 99.9th percentile of the magnitude "
+          f"{np.percentile(np.abs(residual), 99.9):.3f} mV, {within} of {SEEDS} within 5 mV, "
+          f"codes {code.min()} to {code.max()}")
+    np.savetxt(OUT / "trim_residuals.csv", np.column_stack([code, residual]), delimiter=",", fmt="%.5g",
+               header="code,residual_mv")
+
+    difference = quad_source_mismatch("tt_1v20_27c", CURRENT_SEEDS)
+    sigma = difference.std(ddof=1)
+    typical = parameters["tt_1v20_27c"]
+    print(f"quad-source current difference over {CURRENT_SEEDS} seeds (schematic core, tt_1v20_27c): "
+          f"mean {difference.mean() * 1e6:+.2f} uA, sigma {sigma * 1e6:.2f} uA; LO feedthrough from it, "
+          f"model: sigma {model.lo_feedthrough_v(typical, sigma) * 1e3:.2f} mV, worst "
+          f"{model.lo_feedthrough_v(typical, np.max(np.abs(difference))) * 1e3:.2f} mV")
+    np.savetxt(OUT / "quad_source_mismatch.csv", difference * 1e6, fmt="%.4f", header="difference_ua")
+
+    plot_two_tone(records, parameters)
+    plot_gain_against_if(parameters, benches)
+    plot_gain_against_amplitude(sweeps, parameters, benches)
+    print(f"plots: doc/model_two_tone.png doc/gain_vs_if.png doc/gain_vs_amplitude.png; records in {OUT}")
+
+
+if __name__ == "__main__":
+    main()
