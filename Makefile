@@ -12,7 +12,7 @@ CORE_NETLIST := build/extracted/sutmix_core_merged.spice
 include rtl/Makefile.inc
 include flow/Makefile.inc
 
-.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 review-r2 crossings mc model clean
+.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 review-r2 crossings mc model code-sweep clean
 
 all: venv rtl netlists
 
@@ -54,6 +54,9 @@ crossings: all $(CORE_NETLIST)
 
 model: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.model_records
+
+code-sweep: all $(CORE_NETLIST)
+	$(PYTHON) -m sutmix.code_sweep
 
 mc: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.mc --jobs 3

@@ -124,9 +124,14 @@ circuit's crossing runs added X1 and X2. Every run named in the last column exis
      - A model gain of (2/pi) gm RL with the resistor's 449 ohm reads 0.8 dB high, because the load with the quad
        switching is near 410 ohm, and a transconductor polynomial alone makes IIP3 optimistic at the slow corner.
      - risks model_gain, iip3
-     - The model takes the IF load with the quad switching, the switching efficiency from a transconductor and
-       quad bench, the capacitance from the extracted netlist, and the quad's on-resistance.
-     - Comes with the model, which is listed in ``signoff/pending``.
+     - The model takes the IF load measured at ``ifp`` and ``ifn`` with the quad switching (399 ohm at tt), the
+       switching efficiency from a bench of the transconductor and quad at 2.45 GHz with the IF held, the wiring
+       capacitance from the extracted netlist, and a large-signal curve taken through the quad held at the LO
+       peak with the IF swinging as in the mixer, so the on switch's resistance and headroom bend it.
+     - The ``model`` bench at three corners in sign-off prints every term, ``gain_error_db`` (0.006, 0.004 and
+       0.007 dB in ``make model``) and the model's gain change at 100 mV beside the transistors'. The model
+       still reads no compression at 100 mV where the transistors compress by 0.10 to 0.17 dB, so its IIP3 is
+       likely optimistic (doc/failures.md).
    * - N4
      - Each load split into two series segments adds two contact heads, so RL rises 3.9% and the fast corner's
        step passes 1.5 mV. LVS merges series resistors and passes it.

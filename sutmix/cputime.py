@@ -67,6 +67,11 @@ def main():
         ngspice.bench(ngspice.ROOT / "bench" / f"{name}.sp", corner, ngspice.leaves(), out / name, core=core)
         seconds[name] = children_seconds() - start
     seconds["trim"] = timed([sys.executable, "-m", "sutmix.trim", "--dir", str(out / "trim"), "--core", str(core)])
+    seconds["model"] = timed([sys.executable, "-m", "sutmix.model_bench", "--dir", str(out / "model"), "--core",
+                              str(core)])
+    # the flow from synthesis, as a fresh clone runs it
+    subprocess.run(["rm", "-rf", "build/flow"], check=True, cwd=ngspice.ROOT)
+    seconds["flow"] = timed(["make", "-s", "flow-reports"])
     seconds["logic"] = timed(["sh", "-c", "make -s build/rtl/tb_sutmix_trim.vvp && "
                                           "vvp -n build/rtl/tb_sutmix_trim.vvp +counts_only"])
     seconds["layout"] = timed(["make", "-s", "core.gds"])

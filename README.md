@@ -14,70 +14,17 @@ comparator. It holds from 1.08 V to 1.32 V and from -40 C to 105 C.
  ifp/ifn ─[trim_en]─► sutmix_lpf (RC) ─► sutmix_comp (StrongARM) ─► cmp ─► sutmix_trim (SAR) ─► code
 ```
 
-Every current is a mirror of `ibias`, which the chip makes as a reference voltage over an rppd, and every level
-that sets performance is such a current through an rppd. The replica mirror in `sutmix_bias` puts the quad's
-sources at V_X = 0.28 V at the LO crossings (a diode-connected switch replica on an rppd makes `vgsw`) and copies
-the transconductor current 1:5 through a switch-replica cascode, so the transconductor keeps its headroom at
-1.08 V. PMOS bleeds of 0.3 mA a side feed the quad's sources, so the loads carry 0.7 mA and the IF common mode
-sits near VDD - 0.34 V. The DAC has its own mirror chain from `ibias`, whose reference and copy sit under one
-switch-replica cascode, so the DAC unit moves by less than 2% from 1.08 V to 1.32 V. Dump switches steer each bit's idle units
-to vdd, so every unit stays in saturation and a code step settles without a tail.
-
-The transconductor, quad, loads, bleeds and DAC form `sutmix_core`, which is drawn (`layout/sutmix_core.py`) and
-simulated from its extracted netlist. The bias, LO buffer, low-pass and comparator stay schematics, and the
-code complement comes from five kit inverters (sg13g2_inv_1) at the top level.
-
-## Commands
-
-| Command | What it does |
-|---|---|
-| `make typ` | the whole mixer at typical around the extracted core: IF spectrum (doc/typ_spectrum.png), gain against (2/pi) gm RL |
-| `make test` | pytest, the kit-rule scripts on the drawn core, then `signoff run` on `signoff/sutmix.toml` and `signoff/sutmix_core.toml` |
-| `make core.gds` | draws `sutmix_core`, runs sign-off's DRC, LVS and extraction and the kit-rule scripts, renders doc/core_layout.png |
-| `make trim` | the tester procedure at typical: start the search, read back the 5-bit code |
-| `make crossings` | `conv`, `compress`, `dac`, `lo_leak` and `headroom` once at each crossing of process, passives, supply and temperature |
-| `make mc` | `lo_leak` on 100 seeds at typical and `dac` on 30 seeds at ss_1v08_m40c |
-| `make review` | the review runs without a locked row (R2 without mismatch, R5/R6 at the corners, R7); `make review-r2` runs R2 on 24 samples a corner, `make review-r1` the R1 step sweep |
-| `make cputime` | CPU time of each sign-off bench on the extracted core, and the whole sign-off's estimate |
-| `make gmid` | sg13_lv swept into gm/ID tables (build/gmid/*.csv, doc/gmid.png) |
-
-`make typ` and `make test` do all set-up on a fresh machine from a clone. They need the tools of the machine
-image (ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`) and
-`signoff`, the project's sign-off command, which is a tool the project needs and does not ship. Only a run whose
-last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the list in
-`signoff/pending`. `.ci/run` makes the Python venv (numpy, scipy, matplotlib, gdstk, pytest) and calls
-`make test`. The sign-off, `make typ`, `make trim`, `make crossings`, `make mc`, `make review` and
-`make cputime` simulate the core from its extracted netlist, which they draw and extract first. `make review-r1`
-runs the trim on the schematic core, and R2 simulates only the low-pass and the comparator. Every figure below says
-which netlist it came from.
-
-## Ports
-
-| Port | Direction | Level | Notes |
-|---|---|---|---|
-| vdd, vss | supply | 1.08 V to 1.32 V | one supply |
-| rfp, rfn | in | 2.45 GHz, up to 100 mV peak differential | AC-coupled inside, 4 pF a side |
-| lop, lon | in | 2.35 GHz, 0.4 V peak differential EMF from 50 ohm a side | AC-coupled inside, 3.5 pF a side |
-| ifp, ifn | out | common mode near VDD - 0.34 V | each loaded by the ADC's 250 fF |
-| ibias | in | 20 uA into the pin | reference voltage over rppd |
-| c4..c0 | in | CMOS | trim code; the P-side DAC takes the code, the N side its complement |
-| trim_en | in | CMOS | high during the search: connects the low-pass, adds the half-step cell |
-| cmp_clk | in | CMOS, 50 MHz | comparator strobe from the trim logic |
-| cmp | out | CMOS | 1 when the filtered ifp is above ifn |
-
-The trim logic `sutmix_trim` (rtl/) has `clk`, `rst_n`, `start`, `cmp`, `load`, `code_in[4:0]` in and `code[4:0]`,
-`trim_en`, `cmp_clk`, `busy`, `done` out. A rising edge of `start` runs the search from 10000, two clock cycles a
-bit. A one-clock `load` pulse while idle restores a stored code, which is kept after `load` falls.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, trim procedure,
+every result and the curves.
 
 ## Results
 
-Every row below is judged on the extracted core (the finger-merged netlist of the drawn `sutmix_core`, see
-below) with the other blocks from their schematics. The figures come from the clean-clone `.ci/run` of this
-release, held to two cores, whose sign-off of both configurations ended `SIGNOFF OPEN` with every failing item on
-the pending list. Samples are mismatch draws with fixed seeds. The trim rows run at 27 C and 1.2 V, and the held
-figure covers 1.08 V and 1.32 V at -40 C and 105 C.
+Sign-off figures come from the clean-clone `.ci/run` of this release, on the extracted core with the bias, LO
+buffer, low-pass and comparator as schematics. Model figures come from the sign-off's `model` bench, whose
+parameters are taken from block benches around the extracted core at the same corner. The trim rows take six
+mismatch samples at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V at -40 C and 105 C.
 
-| Row (specification limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_105c |
+| Figure (specification limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_105c |
 |---|---|---|---|
 | Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.92 dB | 10.25 dB | 7.21 dB |
 | Gain at 200 MHz IF against 100 MHz (at most 3 dB) | 0.65 dB | 0.86 dB | 0.50 dB |
@@ -94,9 +41,56 @@ figure covers 1.08 V and 1.32 V at -40 C and 105 C.
 | IF offset before trim, 6 samples (reported) | 0.22 to 1.52 mV | 0.21 to 1.54 mV | 0.23 to 1.49 mV |
 | Offset after the search, 6 samples (at most 5 mV) | 0.07 to 1.82 mV | 0.02 to 1.93 mV | 0.03 to 1.75 mV |
 | Offset with the code held, 6 samples (at most 8 mV) | 0.26 to 1.95 mV | 0.23 to 2.08 mV | 0.17 to 1.85 mV |
+| Model gain less transistor gain (at most 0.5 dB) | 0.006 dB | 0.004 dB | 0.007 dB |
+| Model gain (own row, at least 7 dB typical) | 8.91 dB | | |
+| IIP3 in 100 ohm differential, model (stretch, at least 0 dBm) | 5.9 dBm | 5.7 dBm | 16.7 dBm |
 | DSB noise figure, estimate from .noise (stretch, at most 14 dB) | 5.9 dB | 4.7 dB | 7.3 dB |
 | Trim logic testbench failures, unknown outputs after reset (0, 0) | 0, 0 | | |
+| Trim logic flow: setup slack at slow, hold slack at fast, routing violations (5% derate) | 8.98 ns, 0.12 ns, 0 | | |
 | Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.92 dB | 10.25 dB | 7.21 dB |
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make typ` | the whole mixer at typical around the extracted core: IF spectrum (doc/typ_spectrum.png), gain against (2/pi) gm RL |
+| `make test` | pytest, the kit-rule scripts on the drawn core, then `signoff run` on `signoff/sutmix.toml` and `signoff/sutmix_core.toml` |
+| `make core.gds` | draws `sutmix_core`, runs sign-off's DRC, LVS and extraction and the kit-rule scripts, renders doc/core_layout.png |
+| `make trim` | the tester procedure at typical: start the search, read back the 5-bit code |
+| `make model` | fits the model at the three corners from its block benches, then the long records: two-tone and compression sweeps, the trim over 1000 parts, LO feedthrough from the quad-source mismatch (build/model, doc/gain_vs_if.png, doc/gain_vs_amplitude.png, doc/model_two_tone.png) |
+| `make flow` | `rtl/sutmix_trim.sv` through OpenROAD-flow-scripts for ihp-sg13g2 at 50 MHz (build/flow), then prints its slack and routing figures |
+| `make code-sweep` | IF offset at every trim code at typical around the extracted core (doc/offset_vs_code.png) |
+| `make crossings` | `conv`, `compress`, `dac`, `lo_leak` and `headroom` once at each crossing of process, passives, supply and temperature |
+| `make mc` | `lo_leak` on 100 seeds at typical and `dac` on 30 seeds at ss_1v08_m40c |
+| `make review` | the review runs without a locked row (R2 without mismatch, R5/R6 at the corners, R7); `make review-r2` runs R2 on 24 samples a corner, `make review-r1` the R1 step sweep |
+| `make cputime` | CPU time of each sign-off bench on the extracted core, and the whole sign-off's estimate |
+| `make gmid` | sg13_lv swept into gm/ID tables (build/gmid/*.csv, doc/gmid.png) |
+
+`make typ` and `make test` do all set-up on a fresh machine from a clone. They need the tools of the machine
+image (ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic,
+Netgen, the IHP SG13G2 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command, which is a tool the
+project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything failing is on the list in `signoff/pending`. `.ci/run` makes the Python venv (numpy, scipy,
+matplotlib, gdstk, pytest) and calls `make test`. The sign-off and the make targets above simulate the core from
+its extracted netlist, which they draw and extract first. `make review-r1` runs the trim on the schematic core,
+and R2 simulates only the low-pass and the comparator. Every figure here says which netlist it came from.
+
+## Design
+
+Every current is a mirror of `ibias`, which the chip makes as a reference voltage over an rppd, and every level
+that sets performance is such a current through an rppd. The replica mirror in `sutmix_bias` puts the quad's
+sources at V_X = 0.28 V at the LO crossings (a diode-connected switch replica on an rppd makes `vgsw`) and copies
+the transconductor current 1:5 through a switch-replica cascode, so the transconductor keeps its headroom at
+1.08 V. PMOS bleeds of 0.3 mA a side feed the quad's sources, so the loads carry 0.7 mA and the IF common mode
+sits near VDD - 0.34 V. The DAC has its own mirror chain from `ibias`, whose reference and copy sit under one
+switch-replica cascode, so the DAC unit moves by less than 2% from 1.08 V to 1.32 V. Dump switches steer each bit's idle units
+to vdd, so every unit stays in saturation and a code step settles without a tail.
+
+The transconductor, quad, loads, bleeds and DAC form `sutmix_core`, which is drawn (`layout/sutmix_core.py`) and
+simulated from its extracted netlist. The bias, LO buffer, low-pass and comparator stay schematics, and the
+code complement comes from five kit inverters (sg13g2_inv_1) at the top level.
+
+## Notes on the results
 
 The own rows at 105 C run on the slow corner's devices, resistors and 1.08 V supply, and those at -40 C on the
 fast corner's at 1.32 V. They are the two crossings where the trim step sat closest to its window.
@@ -112,12 +106,10 @@ commutation with both sidebands. A check in `tests/test_kit.py` shows that the k
 in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on the schematic,
 but their run folders show the extracted core in the netlist they simulated.
 
-Not met or not built yet, and listed in `signoff/pending`: the Python model and its gain agreement (`make model`),
-the IIP3 stretch figure from it and the fault that comes with it, the OpenROAD flow of the trim logic and its
-slack rows, and the datasheet. Two more items stay open there. The drawn-core configuration's gain row fails in
-sign-off because its `conv` deck also holds the bias, LO buffer, low-pass and comparator, which are not drawn
-(its figures are in the last row of the table and stand in). The reach and step keep about 2% of margin at the two
-crossings, not the 3% that was aimed at (see "Trim step followed the supply" in doc/failures.md).
+Two items stay open in `signoff/pending`. The drawn-core configuration's gain row fails in sign-off because its
+`conv` deck also holds the bias, LO buffer, low-pass and comparator, which are not drawn (its figures are in the
+last row of the table and stand in). The reach and step keep about 2% of margin at the two crossings, not the 3%
+that was aimed at (see "Trim step followed the supply" in doc/failures.md).
 
 `make typ` at tt_1v20_27c around the extracted core gave 8.92 dB against 11.26 dB for (2/pi) gm RL, with
 gm = 12.8 mS of one transconductor device at 1.04 mA (schematic operating point) and RL = 448 ohm from the kit's
@@ -187,6 +179,75 @@ the worst is the value nearest the limit. The same command in the work tree earl
 | | trim step | 1.374 mV | 0.014 mV | 1.410 mV | 0 (at most 1.5 mV) |
 | | 15 to 16 step | 1.387 mV | 0.056 mV | 1.482 mV | (reported) |
 
+## Model
+
+`sutmix/model.py` carries the mixer as its equations. The conversion gain is (2/pi) gm times the input network's
+transfer at RF, the switching efficiency and the IF load impedance:
+
+    G = (2/pi) gm |H_in(f_RF)| eta |Z_IF(f_IF)|,   Z_IF(f) = 1 / (G_IF + j 2 pi f C_IF)
+
+Each term comes from a block bench at the same corner, run by `sutmix/model_bench.py` through sign-off's header
+and netlist, so around the extracted core. No term is fitted to the whole mixer's gain.
+
+| Term | Bench | tt_1v20_27c |
+|---|---|---|
+| gm, the small-signal slope of the differential current against the gate voltage | `bench/model_gm.sp`: bias and core, the quad held at the LO peak, the IF held, a 2 MHz sweep through the couplers | 13.2 mS |
+| H_in, pins to gates at 2.45 GHz | the same deck, `.ac` | -0.66 dB |
+| eta, the IF current at 100 MHz over (2/pi) gm times the gate voltage at 2.45 GHz | `bench/model_switch.sp`: the whole mixer with the IF held by sources | -0.93 dB |
+| G_IF and C_IF | `bench/model_load.sp`: a 10 uA differential test current at 100 MHz and 200 MHz into `ifp` and `ifn`, the LO on | 409 ohm, 888 fF (399 ohm at 100 MHz) |
+| wiring at the quad's sources and at the IF nodes | the extracted netlist's capacitors | 50 fF and 63 fF a node |
+
+Large-signal behaviour comes from a second sweep of the same deck, where the IF nodes sit behind an outer
+resistor chosen so that they swing by (2/pi) eta |Z_IF| times the RF current, as in the mixer. The on switch's
+resistance and headroom at the LO peak then bend the curve, which is fitted by a seventh-order polynomial over
+0.3 V peak differential at the gates. The model drives that curve with the pins' tones through H_in, commutates
+it with the LO's fundamental and shapes the IF with eta and Z_IF. Offset and feedthrough use the mismatch measured
+on the transistors (`sutmix/mismatch.toml` names each run), and the noise term is the `noise` bench's estimate.
+
+The `model` bench in sign-off runs the block benches and its own `conv` and `compress` transients of the whole
+mixer, and prints every term, `gain_error_db`, `iip3_dbm` and the gain change at 100 mV of the model beside that
+of the transistors. `make model` gave, on this release:
+
+| Corner | Model gain | Transistors (`conv`) | Error | IIP3, model | Gain change at 100 mV, model / transistors | Input 1 dB point, model |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 8.91 dB | 8.91 dB | 0.006 dB | 5.9 dBm | +0.084 / -0.118 dB | past 323 mV, where the fitted curve ends |
+| ss_1v08_m40c | 10.25 dB | 10.25 dB | 0.004 dB | 5.7 dBm | +0.063 / -0.167 dB | 254 mV |
+| ff_1v32_105c | 7.21 dB | 7.21 dB | 0.007 dB | 16.7 dBm | +0.007 / -0.097 dB | past 326 mV, where the fitted curve ends |
+
+The model's gain at 200 MHz agrees within 0.02 dB too. Its gain change at 100 mV does not agree: the model reads a
+small rise where the transistors compress, because the curve at the LO peak misses the LO crossings (doc/failures.md,
+"The model's gain tracked, its compression did not"). The IIP3 is therefore likely optimistic, and it is a
+stretch figure only. The planted fault `tests/faults/replica_two_fifths.patch` sizes the transconductor replica at
+two fifths of the transconductor, so the pair runs at about half its current. It is aimed at the own row
+`model_gain_typ`, the model's gain held to the typical gain limit.
+
+`make model` also runs the long records on the model. The trim over 1000 parts, drawn with a fixed seed from the
+measured raw offset (mean -0.43 mV, sigma 2.63 mV), comparator threshold (sigma 0.656 mV), step (1.374 mV, sigma
+0.014 mV) and 15 to 16 carry, left a residual of 0.78 mV sigma, worst 3.02 mV, with all 1000 parts within 5 mV and
+codes from 8 to 20. The quad-source DC current difference over 40 seeds (schematic core, which has the extracted
+core's devices) has 10.8 uA sigma. Through the IF load at the LO frequency that gives 1.03 mV sigma of LO at the
+output, worst 3.11 mV, against the transistors' 1.29 mV mean, 0.65 mV sigma and 3.75 mV worst over 100 seeds.
+
+## Trim logic flow
+
+`make flow` runs `rtl/sutmix_trim.sv` through the stock OpenROAD-flow-scripts for ihp-sg13g2 from
+`flow/config.mk`, at 50 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in every repair, and a
+5% derate (`set_timing_derate -early 0.95 -late 1.05`) in `flow/constraint.sdc`. The inputs and outputs have 4 ns
+budgets, and `rst_n` is bounded by a 10 ns max delay. `sutmix/flow.py` reads the worst setup path at the slow
+corner and the worst hold path at the fast corner from the flow's `6_finish.rpt`, and the detailed router's
+violations from its metrics, and fails on a report that is missing or can't be parsed.
+
+| Figure | Value | Path |
+|---|---|---|
+| worst setup slack, slow corner | 8.98 ns | the `rst_n` release into the flip-flops' reset, against its 10 ns bound; the worst clocked path (`start` to `code[2]`) keeps 13.69 ns |
+| worst hold slack, fast corner | 0.12 ns | `load` to `code[3]`, after the flow's hold repair (0.1 ns margin) |
+| violations after detailed routing | 0 | three router passes |
+
+One flow run from an empty build/flow took 71 CPU seconds in `make cputime`. The flow's own KLayout DRC of the block was
+also run once outside sign-off: it reports only density and coverage rules, since a lone block has no metal fill.
+`rst_n` reaches the flip-flops without a synchroniser, so `start` and `load` must be quiet when reset is
+released.
+
 ## Review runs
 
 | Run | Figure |
@@ -225,25 +286,26 @@ Block benches run while the blocks were designed, on the schematic:
 ## CPU time
 
 `make cputime` runs each sign-off bench once at tt_1v20_27c around the extracted core and counts the runs that
-each configuration needs. The table is from that command in the clean clone of this release after its CI run. The
-trim runs as two ngspice sessions a sample: the search with the logic, which ends at `done`, and the residual
-and the four held points without the logic.
+each configuration needs. The table is from that command in the work tree on the commit before this release's
+documents. The trim runs as two ngspice sessions a sample: the search with the logic, which ends at `done`, and
+the residual and the four held points without the logic.
 
 | Bench | CPU seconds a run | Runs | CPU minutes |
 |---|---|---|---|
-| conv | 13 | 3, 1 for the quad-gate fault, 3 in the drawn-core configuration | 1.5 |
-| compress | 25 | 7 | 2.9 |
+| conv | 13 | 3, 1 for the quad-gate fault, 3 in the drawn-core configuration | 1.6 |
+| compress | 28 | 7 | 3.3 |
 | lo_leak | 13 | 16 | 3.5 |
-| dac | 27 | 30 | 13.3 |
+| dac | 24 | 30 | 12.2 |
 | noise | under 1 | 3 | 0.0 |
-| trim | 182 | 18 | 54.7 |
+| trim | 196 | 18 | 58.7 |
+| model | 77 | 3, 1 for the replica fault | 5.2 |
+| flow | 71 | 1 | 1.2 |
 | logic | under 1 | 1, 1 for its fault | 0.0 |
-| drawn checks (`make core.gds`) | 18 | 1 a configuration, 1 for the layout fault | 0.9 |
+| drawn checks (`make core.gds`) | 25 | 1 a configuration, 1 for the layout fault | 1.3 |
 
-That estimates 77 CPU minutes for the whole sign-off, against the 200 allowed. An earlier `make cputime` in the
-work tree on the same day gave 21 CPU seconds for conv, so one run's CPU time can move by half with what else
-shares the machine. The clean-clone `.ci/run` of this release, held to two cores with `taskset -c 0,1` and an empty HOME, took 41 minutes of wall time
-and 80 CPU minutes, set-up, drawing and both sign-offs included. No model or flow bench is in it yet.
+That estimates 87 CPU minutes for the whole sign-off, against the 200 allowed. One run's CPU time can move by a
+half with what else shares the machine (conv has read 13 s and 21 s on the same day).
+
 
 ## Layout of the project
 
@@ -252,8 +314,9 @@ and 80 CPU minutes, set-up, drawing and both sign-offs included. No model or flo
 | spice/ | one subcircuit a block; `sutmix_dac.sp` is typed out by `sutmix_dac.py` |
 | bench/ | ngspice testbenches; `sutmix_tb.inc` holds the sources and loads they share |
 | rtl/ | `sutmix_trim.sv`, its d_cosim wrapper and its Icarus testbench |
-| sutmix/ | Python: ngspice runs, measurements, the trim procedure, gm/ID sweep, review runs |
+| sutmix/ | Python: ngspice runs, measurements, the trim procedure, the model and its benches, the flow's report reader, gm/ID sweep, review runs |
+| flow/ | the OpenROAD-flow-scripts configuration, constraints and track hook of the trim logic |
 | layout/ | the drawing script of `sutmix_core`, the kit-rule scripts, the finger merge, Magic's extraction configuration and the PNG render |
 | signoff/ | the two sign-off configurations (the mixer and the drawn core), the copies of the locked limits and the pending list |
 | tests/ | pytest tests and the planted faults (tests/faults/) |
-| doc/ | the design review table, design failures, plots |
+| doc/ | the datasheet, the design review table, design failures, plots |

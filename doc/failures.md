@@ -152,3 +152,16 @@ at three windows showed every point still creeping by about 0.03 mV between 40 n
 hold capacitors pull on the IF nodes through their 100 kohm paths. The window now starts at 90 ns, where the
 largest difference to the old bench is 0.084 mV (at the same point). It costs the trim bench 82 CPU seconds a
 sample on the drawn core (233 s against 151 s).
+
+## The model's gain tracked, its compression did not
+
+The first large-signal curve was taken with the IF held at its DC level and the quad held at the LO peak. It
+gave 0.003 dB of gain change at 100 mV at tt and 0.016 dB at ss, where the transistors' `compress` bench reads
+0.12 dB and 0.17 dB, because the on switch never saw the IF swing. We now hold the IF through an outer resistor
+to its level, chosen so that the IF swings by (2/pi) eta |Z| times the RF current, as in the mixer. The sweep
+also went from 10 MHz to 2 MHz, because at 10 MHz the rising and falling halves of the curve parted by about
+1 ns and the fit's residual was 25 mV. The model now gives +0.08 dB at tt, +0.06 dB at ss and +0.01 dB at ff
+(`make model`), still a small rise where the transistors compress. The curve at the LO peak is the switch's best
+case and misses the crossings, where both switches of a pair share the current. The model's gain, which does not
+depend on the curve, agrees within 0.007 dB at every corner. The model's compression is reported beside the
+transistors' and judged nowhere, and the compression row is held on the transistors.
