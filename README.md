@@ -306,6 +306,41 @@ the residual and the four held points without the logic.
 That estimates 87 CPU minutes for the whole sign-off, against the 200 allowed. One run's CPU time can move by a
 half with what else shares the machine (conv has read 13 s and 21 s on the same day).
 
+The whole `.ci/run` ran once on this release's code (commit 62ba6c3, before this section was written) in a clean
+clone, with an empty HOME, `CI=true` and the job held to two cores (`taskset -c 0,1` on the shell that started
+it), timed by GNU time. It ended with exit code 0 after 46 min 34 s wall, with 5,337 s user and 51 s system CPU
+time (90 CPU minutes), within the 120 minutes allowed. That includes making the venv, pytest (139 passed), the
+drawn core's checks and both sign-offs: `SIGNOFF PASS` for `signoff/sutmix.toml` (22 of 22 rows, 3 of 3 faults)
+and `SIGNOFF OPEN` for `signoff/sutmix_core.toml` (the gain row, on the pending list with a `tool:` reason).
+
+## Release run
+
+`signoff run --release` ran on both configurations in a clean clone of commit 62ba6c3.
+
+| Configuration | Verdict | Rows that stand |
+|---|---|---|
+| `signoff/sutmix.toml` | `SIGNOFF PASS`: lock, 22 of 22 spec rows in 1315 s, 3 of 3 faults | none |
+| `signoff/sutmix_core.toml` | `SIGNOFF FAIL`: lock, DRC, LVS, extraction and the layout fault passed; spec 2 of 3 | `gain` |
+
+The `gain` row of the drawn-core configuration is met at every corner: 8.92 dB (tt_1v20_27c), 10.25 dB
+(ss_1v08_m40c) and 7.21 dB (ff_1v32_105c) against at least 5 dB, from `conv` around the extracted core. Sign-off
+fails it with "sutmix_bias, sutmix_lobuf, sutmix_lpf, sutmix_comp has no layout yet; met on the schematic". The
+locked row asks for the whole mixer around the extracted core, so its deck holds those four blocks, and the
+specification draws only the core. Sign-off's manual says that an analog block with no layout yet is only noted.
+Two configurations were tried, and both failed the row the same way: the four blocks under `[library]` with
+`layout = ""` (the committed configuration, in CI and in the release run), and each of them in its own `[[cell]]`
+with `layout = ""` (`signoff run signoff/sutmix_core.toml --only spec` on a copy, not committed). Going further
+would mean working round the tool. One way is to leave the four blocks out of the configuration and have the
+deck include them itself. Another is to put ideal sources in their place. The project does neither. The row
+stays in `signoff/pending` as a `tool:` row. The stand-in is the gain rows of `signoff/sutmix.toml`, which
+simulate the same deck around the same extracted core and pass at the release. No design attempt can move this
+row, since its figure is already met. The own item `trim_margin` is also open. It is not a specification limit:
+every trim row is met.
+
+`make model`, `make code-sweep`, `make flow` and `make typ` were also run in a fresh clone of the same commit,
+with an empty HOME on two cores (`taskset -c 6,7`). They took 6 min 5 s wall and 8 min 6 s user CPU time,
+printed the figures in this README, and rewrote the committed PNG curves byte for byte.
+
 
 ## Layout of the project
 
