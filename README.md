@@ -339,7 +339,9 @@ every trim row is met.
 
 `make model`, `make code-sweep`, `make flow` and `make typ` were also run in a fresh clone of the same commit,
 with an empty HOME on two cores (`taskset -c 6,7`). They took 6 min 5 s wall and 8 min 6 s user CPU time,
-printed the figures in this README, and rewrote the committed PNG curves byte for byte.
+printed the figures in this README, and rewrote the committed PNG curves byte for byte. `make core.gds` ran
+after them in the same clone (16 s wall) and rewrote `doc/core_layout.png` byte for byte, so every curve of the
+datasheet was remade there.
 
 
 ## Layout of the project
