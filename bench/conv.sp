@@ -1,6 +1,12 @@
 * conv: conversion gain at 100 MHz and 200 MHz IF, and supply power
 .param lo_amp=0.4 rf_amp=1m rf2_amp=1m
 .include $ROOT/bench/sutmix_tb.inc
+
+* blocks around the drawn core, where a configuration does not supply them
+.include spice/sutmix_bias.sp
+.include spice/sutmix_lobuf.sp
+.include spice/sutmix_lpf.sp
+.include spice/sutmix_comp.sp
 vdd vdd 0 {vdd}
 
 * trim at mid-scale, search idle

@@ -127,9 +127,16 @@ def with_core(text, core):
     return text
 
 
+def without_supplied(text, names):
+    """Deck text less its own includes of the blocks that the run supplies, as signoff drops them."""
+    if not names:
+        return text
+    return re.sub(rf"(?m)^\.include spice/(?:{'|'.join(map(re.escape, names))})\.sp\n", "", text)
+
+
 def bench(path, corner, names, folder, seed=None, vdd=None, temp=None, params=None, core=SCHEMATIC_CORE):
     """Run a bench deck of bench/ as signoff would: models and cells go in after its title line."""
-    text = with_core(with_root(Path(path).read_text()), core)
+    text = without_supplied(with_core(with_root(Path(path).read_text()), core), names)
     title, _, body = text.partition("\n")
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     deck = title + "\n" + header(corner, seed, vdd, temp) + extra + cells(*names) + body

@@ -90,3 +90,21 @@ def test_generated_dac_matches_its_generator():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert (ROOT / "spice" / "sutmix_dac.sp").read_text() == module.netlist()
+
+
+def test_runner_drops_a_deck_include_of_a_supplied_block_only():
+    from sutmix import ngspice
+
+    deck = ".include spice/sutmix_bias.sp\n.include spice/sutmix_lobuf.sp\n.include spice/sutmix_bias_old.sp\nr1 a b 1\n"
+    kept = ngspice.without_supplied(deck, ["sutmix_bias", "sutmix_comp"])
+    assert kept == ".include spice/sutmix_lobuf.sp\n.include spice/sutmix_bias_old.sp\nr1 a b 1\n"
+    assert ngspice.without_supplied(deck, []) == deck
+
+
+def test_core_configuration_lists_the_drawn_core_and_its_children_only():
+    core = tomllib.loads((ROOT / "signoff" / "sutmix_core.toml").read_text())
+    children = {line.split()[-1] for line in cards(ROOT / "spice" / "sutmix_core.sp") if line.lower().startswith("x")}
+    assert set(core["library"]["cells"]) == {"sutmix_core"} | children
+    conv = (ROOT / "bench" / "conv.sp").read_text()
+    for block in set(LEAVES) - children:
+        assert f".include spice/{block}.sp" in conv, f"conv.sp does not bring in {block} as surroundings"

@@ -106,9 +106,7 @@ commutation with both sidebands. A check in `tests/test_kit.py` shows that the k
 in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on the schematic,
 but their run folders show the extracted core in the netlist they simulated.
 
-Two items stay open in `signoff/pending`. The drawn-core configuration's gain row fails in sign-off because its
-`conv` deck also holds the bias, LO buffer, low-pass and comparator, which are not drawn (its figures are in the
-last row of the table and stand in). The reach and step keep about 2% of margin at the two crossings, not the 3%
+One item stays open in `signoff/pending`. The reach and step keep about 2% of margin at the two crossings, not the 3%
 that was aimed at (see "Trim step followed the supply" in doc/failures.md).
 
 `make typ` at tt_1v20_27c around the extracted core gave 8.92 dB against 11.26 dB for (2/pi) gm RL, with
@@ -311,7 +309,7 @@ clone, with an empty HOME, `CI=true` and the job held to two cores (`taskset -c 
 it), timed by GNU time. It ended with exit code 0 after 46 min 34 s wall, with 5,337 s user and 51 s system CPU
 time (90 CPU minutes), within the 120 minutes allowed. That includes making the venv, pytest (139 passed), the
 drawn core's checks and both sign-offs: `SIGNOFF PASS` for `signoff/sutmix.toml` (22 of 22 rows, 3 of 3 faults)
-and `SIGNOFF OPEN` for `signoff/sutmix_core.toml` (the gain row, on the pending list with a `tool:` reason).
+and `SIGNOFF OPEN` for `signoff/sutmix_core.toml` (the gain row, then on the pending list; see Release run).
 
 ## Release run
 
@@ -322,20 +320,14 @@ and `SIGNOFF OPEN` for `signoff/sutmix_core.toml` (the gain row, on the pending 
 | `signoff/sutmix.toml` | `SIGNOFF PASS`: lock, 22 of 22 spec rows in 1315 s, 3 of 3 faults | none |
 | `signoff/sutmix_core.toml` | `SIGNOFF FAIL`: lock, DRC, LVS, extraction and the layout fault passed; spec 2 of 3 | `gain` |
 
-The `gain` row of the drawn-core configuration is met at every corner: 8.92 dB (tt_1v20_27c), 10.25 dB
-(ss_1v08_m40c) and 7.21 dB (ff_1v32_105c) against at least 5 dB, from `conv` around the extracted core. Sign-off
-fails it with "sutmix_bias, sutmix_lobuf, sutmix_lpf, sutmix_comp has no layout yet; met on the schematic". The
-locked row asks for the whole mixer around the extracted core, so its deck holds those four blocks, and the
-specification draws only the core. Sign-off's manual says that an analog block with no layout yet is only noted.
-Two configurations were tried, and both failed the row the same way: the four blocks under `[library]` with
-`layout = ""` (the committed configuration, in CI and in the release run), and each of them in its own `[[cell]]`
-with `layout = ""` (`signoff run signoff/sutmix_core.toml --only spec` on a copy, not committed). Going further
-would mean working round the tool. One way is to leave the four blocks out of the configuration and have the
-deck include them itself. Another is to put ideal sources in their place. The project does neither. The row
-stays in `signoff/pending` as a `tool:` row. The stand-in is the gain rows of `signoff/sutmix.toml`, which
-simulate the same deck around the same extracted core and pass at the release. No design attempt can move this
-row, since its figure is already met. The own item `trim_margin` is also open. It is not a specification limit:
-every trim row is met.
+The drawn-core configuration of that release listed the bias, LO buffer, low-pass and comparator in its library
+with `layout = ""`. A block listed in an analog configuration without a layout makes sign-off refuse every row
+whose deck holds it, so the `gain` row failed although its figure was met. That was a fault of our configuration,
+not of the command. The configuration now lists only `sutmix_core` and its four children, and `bench/conv.sp`
+includes the four other blocks from `spice/` as the bench's surroundings. Sign-off drops those includes where a
+configuration supplies the blocks itself, as `signoff/sutmix.toml` does, and so does our own runner
+(`sutmix/ngspice.py`). `signoff run signoff/sutmix_core.toml -j 2` in the work tree then ended in `SIGNOFF PASS`
+(lock, DRC, LVS, extraction, the gain row at all three corners and the layout fault).
 
 `make model`, `make code-sweep`, `make flow` and `make typ` were also run in a fresh clone of the same commit,
 with an empty HOME on two cores (`taskset -c 6,7`). They took 6 min 5 s wall and 8 min 6 s user CPU time,

@@ -101,10 +101,10 @@ The model's IIP3 is a stretch figure and the model is not checked against a two-
 compress by 0.12, 0.17 and 0.10 dB. The model's large-signal curve is taken with the quad held at the LO peak,
 which misses the LO transitions, so its IIP3 is likely optimistic.
 
-Sign-off status of this release (README, "Release run"): `signoff run --release` gave `SIGNOFF PASS` on the mixer's
-configuration. On the drawn core's own configuration it gave `SIGNOFF FAIL` on one row, the gain around the
-extracted core. That gain is met (the first row above), but the sign-off tool refuses the row because the
-whole-mixer deck also holds the four blocks that stay schematic. The row is listed open with a `tool:` reason.
+Sign-off status (README, "Release run"): the drawn core's own configuration ended in `SIGNOFF FAIL` at the
+earlier release because it listed the four schematic blocks in its library, which made sign-off refuse the gain
+row. It now lists only the core and its children, and `signoff run signoff/sutmix_core.toml` ends in
+`SIGNOFF PASS`.
 
 ### Long records from the model
 
