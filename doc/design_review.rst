@@ -145,6 +145,16 @@ circuit's crossing runs added X1 and X2. Every run named in the last column exis
      - ``signoff/sutmix_core.toml`` includes the copy of the locked ``sutmix_core.limits.toml`` and lists the
        other leaf blocks with ``layout = ""``. The layout fault is a via left out, which LVS catches.
      - ``signoff run signoff/sutmix_core.toml`` in ``make test``, with its fault.
+   * - N5b
+     - Listing the bias, LO buffer, low-pass and comparator with ``layout = ""`` in the drawn-core configuration
+       made sign-off refuse the ``gain`` row (a block without a layout in an analog configuration), although its
+       figure was met. The row was kept open as if the command were at fault.
+     - blocks the drawn core's sign-off
+     - ``signoff/sutmix_core.toml`` lists only ``sutmix_core`` and its four children. ``bench/conv.sp`` includes
+       the four other blocks from ``spice/`` itself as the bench's surroundings, and sign-off and our own runner
+       drop those includes where a configuration supplies the blocks.
+     - ``signoff run signoff/sutmix_core.toml`` in ``make test`` (DRC, LVS, extraction, ``gain`` at three corners,
+       the layout fault), and the ``without_supplied`` tests in ``tests/test_netlists.py``.
    * - X1
      - At slow process, 105 C and 1.08 V the trim reach was 19.85 mV, because the mirrors from ``ibias`` to the
        DAC unit copied 6.6% low at 1.08 V.

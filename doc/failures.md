@@ -165,3 +165,13 @@ also went from 10 MHz to 2 MHz, because at 10 MHz the rising and falling halves 
 case and misses the crossings, where both switches of a pair share the current. The model's gain, which does not
 depend on the curve, agrees within 0.007 dB at every corner. The model's compression is reported beside the
 transistors' and judged nowhere, and the compression row is held on the transistors.
+
+## The drawn core's gain row was refused, and we blamed the command
+
+The drawn-core configuration listed the bias, LO buffer, low-pass and comparator with `layout = ""` so that the
+`conv` deck could find them. Sign-off refuses every row of an analog configuration whose deck holds a block
+without a layout, so the `gain` row stood open for a release under a 'tool:' reason, although its figure was met.
+The fault was ours. The configuration now lists only the core and its four children, and `bench/conv.sp`
+includes the other four blocks from `spice/` as its surroundings. Sign-off and `sutmix/ngspice.py` drop those
+includes where a configuration supplies the blocks, and the drawn core's sign-off passes with the gain row at
+all three corners.
