@@ -1,7 +1,9 @@
 """Layout of sutmix_core: kit PCells from KLayout, placed and wired with gdstk."""
 
 import json
+import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -178,12 +180,24 @@ def ptap_ring(x0, y0, x1, y1, middles=()):
         place(span, x0 + 1, y)
 
 
-def ntap_ring(x0, y0, x1, y1):
+def tap_fit(u):
+    """The smallest ring half-width from u up at which the span's first contact keeps 0.18 um from the side's.
+
+    The tap PCell centres its contacts, so at some span widths the first one sits 0.08 um in from the end and
+    only 0.16 um from the side strip's last column (Cnt.b, M1.b)."""
+    while True:
+        span = library[pcell("ptap1", w=f"{snap(2 * u - 2):g}u", l="1u")]
+        if min(polygon.bounding_box()[0][0] for polygon in span.polygons if polygon.layer == LAYERS["cont"][0]) >= 0.1 - 1e-6:
+            return u
+        u = snap(u + 0.05)
+
+
+def ntap_ring(x0, y0, x1, y1, bottom=True):
     side = pcell("ntap1", w="1u", l=f"{snap(y1 - y0):g}u")
     span = pcell("ntap1", w=f"{snap(x1 - x0 - 2):g}u", l="1u")
     place(side, x0, y0)
     place(side, x1 - 1, y0)
-    for y in (y0, y1 - 1):
+    for y in (y0, y1 - 1) if bottom else (y1 - 1,):
         place(span, x0 + 1, y)
 
 
@@ -192,9 +206,12 @@ def ntap_ring(x0, y0, x1, y1):
 # The 24 central sites hold the reference and the half-step unit. Every other site belongs to a group of
 # four (itself, its mirror, its flip top to bottom, and both), and each bit fills whole groups from the middle
 # outwards, which puts its P and its N units on the array's centre. Bit 0 takes one P site and its mirror.
+# Sites are ranked by their distance from the centre in um, not in sites, because a column is about seven
+# rows wide: ranked by index, bit 0 went to the outer columns, 75 um apart.
 
 COLUMNS, ROWS = 6, 16
 ROW_PITCH, TRACK_PITCH, UNIT_SPAN = 2.2, 0.6, 10.68
+COLUMN_PITCH = 15.0                          # nominal, for ranking only; the channels set the drawn pitch
 HALF_STEP_SITE = (2, 7)
 
 
@@ -209,10 +226,13 @@ def swapped(net):
 def dac_plan():
     reference = {(c, r) for c in range(1, COLUMNS - 1) for r in range(ROWS // 2 - 3, ROWS // 2 + 3)}
     sites = {site: "idac" for site in reference} | {HALF_STEP_SITE: "hd"}
-    middle = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
+
+    def distance(site):
+        return math.hypot((site[0] - (COLUMNS - 1) / 2) * COLUMN_PITCH, (site[1] - (ROWS - 1) / 2) * ROW_PITCH)
+
     orbits = sorted({tuple(sorted({(c, r), (COLUMNS - 1 - c, r), (c, ROWS - 1 - r), (COLUMNS - 1 - c, ROWS - 1 - r)}))
                      for c in range(COLUMNS) for r in range(ROWS) if (c, r) not in reference},
-                    key=lambda orbit: ((orbit[0][0] - middle[0]) ** 2 + (orbit[0][1] - middle[1]) ** 2, orbit))
+                    key=lambda orbit: (distance(orbit[0]), orbit))
     first = min(site for site in orbits[0] if side_of(*site) == "p")
     sites[first], sites[(COLUMNS - 1 - first[0], first[1])] = "p0d", "n0d"
     queue = iter(orbits[1:])
@@ -236,9 +256,9 @@ def draw():
         source_u.append(u)
         u += UNIT_SPAN + 0.6 + TRACK_PITCH * len(slots[j]) + 0.8
     idac_u = u + 0.3
-    dac_u = idac_u + 1.3                      # outer edge of the DAC ring
-    vss_u = xp_u = dac_u + 2.0                # vss straps below the transconductor, xp and xn trunks above
-    if_u = xp_u + 3.5                         # ifp and ifn trunks
+    dac_u = tap_fit(idac_u + 1.3)             # outer edge of the DAC ring
+    vss_u = dac_u + 2.0                       # vss straps
+    if_u = vss_u + 3.5                        # ifp and ifn side links
     bias_u = if_u + 3.0                       # gate bias resistors
     coupler_u = bias_u + 3.2                  # couplers' Metal5 edge
 
@@ -262,9 +282,9 @@ def draw():
             place(column_tie, s * (source_u[j] + UNIT_SPAN + 0.5) - (s < 0), row_y[0] - 0.7)
     via(-dac_u, 0.1, dac_u, 0.9, 1, 2)
     box("m2", -vss_u - 1, -2.0, vss_u + 1, 1)
-    label("m2", "vss", 0, -0.5)
 
     ends = {net: [] for net in lines}
+    placed = {}
     for d, y in enumerate(row_y):
         box("m1", -dac_u + 0.5, y - 0.7, dac_u - 0.5, y - 0.35)
         if 1 <= d <= ROWS:
@@ -291,6 +311,7 @@ def draw():
             if net == "idac":
                 box("m2", drain - 0.145, y + 0.155, drain + 0.145, y + 1.07)
                 continue
+            placed.setdefault(net, []).append((s * (source_u[j] + UNIT_SPAN / 2), y + 0.3))
             track = s * track_u(j, net if s > 0 else swapped(net))
             box("m2", drain, y + 0.155, track + s * 0.145, y + 0.445)
             cut("v2", track, y + 0.3)
@@ -366,23 +387,29 @@ def draw():
     for net, xs in ends.items():
         box("m4", min(xs) - 0.2, line_y[net] - 0.2, max(xs) + 0.2, line_y[net] + 0.2)
 
-    # transconductor in its own ptap ring
+    # transconductor in its own ptap ring, its sources on a vss bar that merges the ring's bottom row and is
+    # stacked up to the vss pin on TopMetal1; the stack leaves Metal3 free on the axis for the vdd trunk
     ring_u = 26.23
     ring_y = dac_top + 1.0
-    gm_y = ring_y + 4.0
-    bar = (ring_y + 1.6, ring_y + 3.0)
+    gm_y = ring_y + 6.0
+    bar = (ring_y, gm_y - 0.3)
     via(-ring_u + 0.5, bar[0], ring_u - 0.5, bar[1], 1, 2)
+    for s in SIDES:
+        via(s * 1.2, bar[0], s * (ring_u - 0.5), bar[1], 2, 6)
+    box("tm1", -ring_u + 0.5, bar[0], ring_u - 0.5, bar[1])
+    label("tm1", "vss", 0, sum(bar) / 2)
     box("m2", -vss_u - 1, bar[0], vss_u + 1, bar[1])
     for s in SIDES:
         via(s * (vss_u - 1), bar[0], s * (vss_u + 1), bar[1], 2, 3)
-        box("m3", s * (vss_u - 1), -2.0, s * (vss_u + 1), bar[1])
         via(s * (vss_u - 1), -2.0, s * (vss_u + 1), 1, 2, 3)
     riser_u = 10.6
     xn_bus, xp_bus = (gm_y + 4.3, gm_y + 5.3), (gm_y + 6.7, gm_y + 7.7)
     gate_p, gate_n = (gm_y + 12.24, gm_y + 12.84), (gm_y + 13.5, gm_y + 14.1)
+    gm_halves = {"xp": [], "xn": []}
     for s in SIDES:
         for u, net in ((0.8, "xn"), (6.1, "xp")):
             half_gm = Mos(pcell("nmos", w="60u", l="0.3u", ng="5"), s * u, gm_y, 5, 0.3, 12, mirror=s < 0)
+            gm_halves[net].append(half_gm.ends())
             # Inside the device the drains keep the PCell's narrow Metal1 to hold down their capacitance to the
             # sources. The source straps are widened only over the lower half, where their current is highest.
             for k in (0, 2, 4):
@@ -420,17 +447,21 @@ def draw():
     box("m5", -bias_u - 1.3, bias_y - 1.0, bias_u + 1.3, bias_y - 0.4)
     label("m5", "vg", 0, bias_y - 0.7)
 
-    # bleed PMOS (B A per side) in its own n-well right above the transconductor, sources on the top ntap row
+    # bleed PMOS (B A per side) in its own n-well right above the transconductor, sources on a vdd bar along the
+    # top ntap row, stacked up to a TopMetal1 plate that the vdd straps feed from the rail
     edge = coupler_u + 53.2
     well_u = 30.86
+    strap_u = (28.5, 33.0)
     well_y = gm_y + 16.8
     bleed_y = well_y + 2.5
     vbp_line = (bleed_y - 0.54, bleed_y - 0.24)
     bleed_xn, bleed_xp = (bleed_y + 1.4, bleed_y + 1.8), (bleed_y + 3.4, bleed_y + 3.8)
-    vdd_bar = (bleed_y + 5.5, bleed_y + 6.5)
+    vdd_bar = (bleed_y + 4.8, bleed_y + 6.5)
+    bleed_halves = {"xp": [], "xn": []}
     for s in SIDES:
         for u, net in ((0.8, "xn"), (13.74, "xp")):
             half_bleed = Mos(pcell("pmos", w="36u", l="1u", ng="8"), s * u, bleed_y, 8, 1, 4.5, mirror=s < 0)
+            bleed_halves[net].append(half_bleed.ends())
             half_bleed.extend([0, 2, 4, 6, 8], 0.16, vdd_bar[0] + 0.5)
             half_bleed.drain_vias([1, 3, 5, 7], *(bleed_xp if net == "xp" else bleed_xn))
             x0, y0, x1, y1 = half_bleed.gate_bar(above=False)
@@ -440,7 +471,6 @@ def draw():
         x0, y0, x1, y1 = dummy.gate_bar(above=False)
         wire("m1", dummy.strip(1), y0, dummy.strip(1), bleed_y, 0.16)
         box("m1", dummy.at(0.24), y0, dummy.strip(1), y1)
-        via(s * (well_u - 1), vdd_bar[0], s * well_u, vdd_bar[1], 2, 3)
     box("m2", -edge, vbp_line[0], edge, vbp_line[1])
     label("m2", "vbp", -edge + 0.5, sum(vbp_line) / 2)
     for bus in (bleed_xp, bleed_xn):
@@ -451,25 +481,44 @@ def draw():
     box("nwell", -well_u - 0.24, well_y - 0.24, well_u + 0.24, vdd_bar[1] + 0.24)
     via(-well_u + 0.5, vdd_bar[0], well_u - 0.5, vdd_bar[1], 1, 2)
 
+    # the xp and xn risers cross the vdd bar on Metal3, so its stack has gaps there
+    gaps = [-well_u + 0.5, -riser_u - 1.0, -riser_u + 1.0, riser_u - 1.0, riser_u + 1.0, well_u - 0.5]
+    for x0, x1 in zip(gaps[::2], gaps[1::2]):
+        via(x0, vdd_bar[0], x1, vdd_bar[1], 2, 6)
+    box("tm1", -strap_u[1], well_y, strap_u[1], vdd_bar[1])
+
     # vdd trunk down the axis to the dump switches
-    via(-0.5, vdd_bar[0], 0.5, vdd_bar[1], 2, 3)
     box("m3", -0.5, dump_y - 0.7, 0.5, vdd_bar[1])
 
-    # quad: a1 a2 a2 a1 on xp at the left, b1 b2 b2 b1 on xn at the right, drains on ifp and ifn buses
+    # quad: a1 a2 a2 a1 on xp at the left, b1 b2 b2 b1 on xn at the right. Every half has the same drain wiring
+    # up to a Metal3 plate over its drains and both LO lines, so the LO lines see ifp and ifn alike. The ifp
+    # halves stack on to a TopMetal1 strip over the row, the ifn halves' plates run on to a band above the quad.
     quad_ring_y = vdd_bar[1] + 1.0
     quad_y = quad_ring_y + 3.8
     source_bar = (quad_ring_y + 1.8, quad_ring_y + 2.8)
-    ifn_bus, ifp_bus = (quad_y + 0.2, quad_y + 1.0), (quad_y + 2.4, quad_y + 3.2)
     lo_near, lo_far = (quad_y + 4.24, quad_y + 4.84), (quad_y + 6.24, quad_y + 6.84)
     quad_top = quad_y + 8.0
+    plate_top = quad_top + 2.4
+    band = (quad_top + 3.4, quad_top + 9.4)
     ptap_ring(-ring_u, quad_ring_y, ring_u, quad_top + 1.0)
+    quad_halves, quad_drains = {"ifp": [], "ifn": []}, {"ifp": [], "ifn": []}
     for s in SIDES:
         for q in range(4):
             u = 0.6 + q * 5.58
+            net = "ifp" if q in (0, 3) else "ifn"
             half_quad = Mos(pcell("nmos", w="32u", l="0.13u", ng="8"), s * u, quad_y, 8, 0.13, 4, mirror=s < 0)
+            x0, x1 = half_quad.ends()
+            quad_halves[net].append((x0, x1))
             half_quad.extend([0, 2, 4, 6, 8], 0.16, source_bar[0])
             half_quad.drain_vias([0, 2, 4, 6, 8], *source_bar)
-            half_quad.drain_vias([1, 3, 5, 7], *(ifp_bus if q in (0, 3) else ifn_bus))
+            for k in (1, 3, 5, 7):
+                via(half_quad.strip(k) - 0.145, quad_y, half_quad.strip(k) + 0.145, quad_y + 4, 1, 3)
+                quad_drains[net].append(half_quad.strip(k))
+            if net == "ifp":
+                box("m3", x0, quad_y, x1, plate_top)
+                via(x0, quad_y, x1, quad_y + 4, 3, 6)
+            else:
+                box("m3", x0, quad_y, x1, band[1])
             x0, y0, x1, y1 = half_quad.gate_bar()
             if (q in (0, 3)) == (s < 0):
                 via(x0, y0, x1, y1, 1, 2)
@@ -482,71 +531,241 @@ def draw():
         dummy.extend([0, 1], 0.16, y1)
         box("m1", dummy.strip(0) - s * 0.08, y0, s * (ring_u - 0.5), y1)
         box("m2", s * 0.6, source_bar[0], s * 21.72, source_bar[1])
-    box("m2", -if_u - 1, ifp_bus[0], 21.9, ifp_bus[1])
-    box("m2", -21.9, ifn_bus[0], if_u + 1, ifn_bus[1])
-    via(-if_u - 1, ifp_bus[0], -if_u + 1, ifp_bus[1], 2, 4)
-    via(if_u - 1, ifn_bus[0], if_u + 1, ifn_bus[1], 2, 4)
 
-    # LO lines on Metal2 across the quad only, out to the pins on Metal5
-    for s, line, net in ((-1, lo_near, "gp"), (1, lo_far, "gn")):
-        box("m2", s * 28.0, line[0], -s * 16.6, line[1])
-        via(s * 28.0, line[0], s * 27.0, line[1], 2, 5)
-        box("m5", s * edge, line[0], s * 27.0, line[1])
-        label("m5", net, s * (edge - 0.5), sum(line) / 2)
+        # quad ring to the vss straps
+        via(s * (ring_u - 1.5), quad_ring_y + 0.1, s * ring_u, quad_ring_y + 0.9, 1, 2)
+        box("m2", s * (ring_u - 1.5), quad_ring_y + 0.1, s * (vss_u + 1), quad_ring_y + 0.9)
+        via(s * (vss_u - 1), quad_ring_y + 0.1, s * (vss_u + 1), quad_ring_y + 0.9, 2, 3)
 
-    # IF filter capacitors, bottom plates joined on the axis and tied to the quad ring
-    cap_y = quad_top + 2.5
+    # LO lines as a pair over the whole quad, out to the pins at the left edge on Metal5
+    for line, net in ((lo_near, "gp"), (lo_far, "gn")):
+        box("m2", -28.0, line[0], 22.5, line[1])
+        via(-28.0, line[0], -27.0, line[1], 2, 5)
+        box("m5", -edge, line[0], -27.0, line[1])
+        label("m5", net, -edge + 0.5, sum(line) / 2)
+
+    # IF trunks. ifp: TopMetal1 over the quad's row and up two straps to the load heads, ifn: Metal3 to Metal5
+    # band above the quad and a neck up the axis. Side links carry ifp and ifn to the filter capacitors and
+    # down to the DAC switches.
+    outer = max(x1 for x0, x1 in quad_halves["ifp"])
+    inner = max(x1 for x0, x1 in quad_halves["ifn"])
+    pad = (band[1] + 0.6, band[1] + 8.6)
+    load_y = pad[1] + 0.13
+    ifp_strap, ifn_neck = (4.3, 9.0), 2.8
+    box("tm1", -outer, quad_y, outer, quad_y + 4)
+    box("m3", -inner, band[0], inner, band[1])
+    for x0, x1 in ((-inner, -ifp_strap[1] - 0.5), (-ifp_strap[0] + 0.5, ifp_strap[0] - 0.5), (ifp_strap[1] + 0.5, inner)):
+        via(x0, band[0], x1, band[1], 3, 5)
+    for metal in ("m3", "m4", "m5"):
+        box(metal, -ifn_neck, band[0], ifn_neck, pad[1])
+    via(-ifn_neck, band[1] + 0.2, ifn_neck, pad[1], 3, 5)
+    via(-ifn_neck, pad[0], ifn_neck, pad[1], 1, 3)
+    via(-outer, band[0], -inner - 1.2, band[1], 5, 6)
+    box("tm1", -outer, quad_y, -inner - 1.2, band[1])
+    box("m5", -if_u - 1, band[0], -inner - 1.2, band[1])
+    box("m5", inner, band[0], if_u + 1, band[1])
     for s in SIDES:
-        place(pcell("cmim", w="17.5u", l="17.5u"), s * 2.0, cap_y, mirror=s < 0)
-        box("tm1", s * 16.0, cap_y + 7.75, s * (if_u + 1), cap_y + 9.75)
-        via(s * (if_u - 1), cap_y + 7.75, s * (if_u + 1), cap_y + 9.75, 3, 6)
-    box("m5", -2.0, cap_y - 0.6, 2.0, cap_y + 4.0)
-    box("m5", -1.0, quad_top + 0.1, 1.0, cap_y)
-    via(-1.0, quad_top + 0.1, 1.0, quad_top + 0.9, 1, 5)
+        box("tm1", s * ifp_strap[0], quad_y, s * ifp_strap[1], pad[1])
+        via(s * 3.6, pad[0], s * 6.5, pad[1], 1, 2)
+        via(s * ifp_strap[0], pad[0], s * ifp_strap[1], pad[1], 2, 6)
+        via(s * (if_u - 1), band[0], s * (if_u + 1), band[1], 4, 5)
+        box("m4", s * (if_u - 0.5), switch_y - 0.7, s * (if_u + 0.5), band[1])
+    label("m5", "ifp", -if_u, sum(band) / 2)
+    label("m5", "ifn", if_u, sum(band) / 2)
 
-    # load resistors in the top n-well, vdd rail on top
-    top_y = cap_y + 18.1 + 2.0
-    load_ifp, load_ifn = (top_y + 1.6, top_y + 2.4), (top_y + 3.9, top_y + 4.7)
-    load_y = top_y + 5.2
-    rail = (load_y + 7.8, load_y + 10.8)
+    # IF filter capacitors beside the loads, top plates down to the side links, bottom plates on the vss straps
+    cap_u, cap_y = strap_u[1] + 1.8, band[1] + 1.5
+    for s in SIDES:
+        place(pcell("cmim", w="17.5u", l="17.5u"), s * cap_u, cap_y, mirror=s < 0)
+        via(s * (cap_u + 0.56), band[0], s * (cap_u + 16.94), band[1], 5, 6)
+        box("tm1", s * (cap_u + 0.56), band[0], s * (cap_u + 16.94), cap_y + 1)
+        box("m3", s * (vss_u - 1), -2.0, s * (vss_u + 1), cap_y + 16)
+        via(s * (vss_u - 1), cap_y + 1, s * (vss_u + 1), cap_y + 16, 3, 5)
+
+    # load resistors in their own n-well, vdd rail over their top heads and stacked up to TopMetal1
+    well = (load_y - 1.5, load_y + 12.9)
+    rail = (load_y + 6.79, well[1])
     for s in SIDES:
         for u, net in ((0.6, "ifn"), (3.8, "ifp"), (7.0, None)):
-            x0, x1 = sorted((s * (u + 0.02), s * (u + 1.98)))
             place(pcell("rppd", w="2u", l="6.66u", b="0"), s * u, load_y, mirror=s < 0)
-            box("m1", x0, load_y + 6.79, x1, rail[0] + 0.6)
             if net is None:
                 box("m1", s * (u + 0.02), load_y - 0.43, s * (u + 2.7), load_y - 0.13)
-                box("m1", s * (u + 0.02), load_y + 6.79, s * (u + 2.7), load_y + 7.09)
-                box("m1", s * (u + 2.3), load_y - 0.43, s * (u + 2.7), load_y + 7.09)
-                continue
-            line = load_ifp if net == "ifp" else load_ifn
-            box("m1", x0, line[0], x1, load_y - 0.13)
-            via(x0, line[0], x1, line[1], 1, 2)
-        box("m3", s * (well_u - 1), vdd_bar[0], s * well_u, rail[1])
-    box("m2", -if_u - 1, load_ifp[0], 5.9, load_ifp[1])
-    box("m2", -5.9, load_ifn[0], if_u + 1, load_ifn[1])
-    via(-if_u - 1, load_ifp[0], -if_u + 1, load_ifp[1], 2, 4)
-    via(if_u - 1, load_ifn[0], if_u + 1, load_ifn[1], 2, 4)
-    ntap_ring(-well_u, top_y, well_u, rail[0] + 1.5)
-    box("nwell", -well_u - 0.24, top_y - 0.24, well_u + 0.24, rail[0] + 1.74)
-    via(-well_u + 0.1, rail[0] + 0.6, well_u - 0.1, rail[0] + 1.4, 1, 2)
-    box("m2", -if_u - 1, rail[0], if_u + 1, rail[1])
-    via(-if_u - 1, rail[0], if_u + 1, rail[1], 2, 3)
-    label("m3", "vdd", 0, sum(rail) / 2)
+                box("m1", s * (u + 2.3), load_y - 0.43, s * (u + 2.7), rail[0] + 0.3)
+    ntap_ring(-well_u, well[0], well_u, well[1], bottom=False)
+    box("nwell", -well_u - 0.24, well[0] - 0.24, well_u + 0.24, well[1] + 0.24)
+    via(-well_u + 0.5, rail[0], well_u - 0.5, rail[1], 1, 6)
+    box("tm1", -strap_u[1], rail[0], strap_u[1], rail[1])
+    label("tm1", "vdd", 0, sum(rail) / 2)
+    for s in SIDES:
+        box("tm1", s * strap_u[0], well_y, s * strap_u[1], rail[1])
 
-    # xp and xn risers, IF trunks
+    # xp and xn risers
     for s, bus in ((-1, xp_bus), (1, xn_bus)):
         box("m3", s * (riser_u - 0.5), bus[0], s * (riser_u + 0.5), source_bar[1])
         via(s * (riser_u - 0.5), bus[0], s * (riser_u + 0.5), bus[1], 2, 3)
         via(s * (riser_u - 0.5), source_bar[0], s * (riser_u + 0.5), source_bar[1], 2, 3)
-        box("m4", s * (if_u - 0.5), switch_y - 0.7, s * (if_u + 0.5), load_ifn[1])
-    label("m4", "ifp", -if_u, (quad_y + cap_y) / 2)
-    label("m4", "ifn", if_u, (quad_y + cap_y) / 2)
+
+    # Resistance paths over the right half of the cell. The left half mirrors it and runs in parallel, and metal
+    # on the axis is split down the middle. A run carries the whole current of its half over its full length.
+    row = (quad_y, quad_y + 4)
+    mid = sum(row) / 2
+    paths = {}
+
+    def right(spans):
+        return [(x0, x1) for x0, x1 in spans if x0 > 0]
+
+    def under(layers, spans, y0, y1, share=1):
+        return [("cuts", layer, sum(drawn_cuts(top, layer, x0, y0, x1, y1) for x0, x1 in spans) * share) for layer in layers]
+
+    drains = {net: [(x - 0.145, x + 0.145) for x in strips if x > 0] for net, strips in quad_drains.items()}
+    paths["ifp, quad drains to the loads"] = [
+        *under(("v1", "v2"), drains["ifp"], *row),
+        *under(("v3", "v4", "tv1"), right(quad_halves["ifp"]), *row),
+        ("run", "tm1", outer - ifp_strap[1], row[1] - row[0]),
+        ("run", "tm1", pad[0] - mid, ifp_strap[1] - ifp_strap[0]),
+        *under(("tv1", "v4", "v3", "v2"), [ifp_strap], *pad),
+        *under(("v1",), [(3.6, 6.5)], *pad),
+        ("spread", "m1", pad[1] - pad[0], 2.9)]
+    paths["ifn, quad drains to the loads"] = [
+        *under(("v1", "v2"), drains["ifn"], *row),
+        ("run", "m3", band[0] - mid, sum(x1 - x0 for x0, x1 in right(quad_halves["ifn"]))),
+        ("run", "m3", inner - ifn_neck, band[1] - band[0]),
+        ("run", "m3", pad[0] - band[1], ifn_neck),
+        ("spread", "m3", pad[1] - pad[0], ifn_neck),
+        *under(("v2", "v1"), [(-ifn_neck, ifn_neck)], *pad, share=0.5),
+        ("spread", "m1", pad[1] - pad[0], ifn_neck)]
+    for net in ("xp", "xn"):
+        (x0, x1), = right(gm_halves[net])
+        paths[f"{net}, transconductor sources to vss"] = [
+            ("spread", "m1", 6.0, 3 * 0.29, 0.0, 12.0), ("spread", "m1", 6.0, 3 * 0.16, 6.0, 12.0),
+            ("run", "m1", gm_y - bar[1], 3 * 0.29),
+            *under(("v1",), [(x0, x1)], *bar),
+            *under(("v2", "v3", "v4", "tv1"), [(max(x0, 1.2), x1)], *bar),
+            ("run", "tm1", x1, bar[1] - bar[0])]
+    for net, u in (("ifp", 3.8), ("ifn", 0.6)):
+        paths[f"vdd to the {net} loads"] = [
+            ("run", "tm1", u + 2, rail[1] - rail[0]),
+            *under(("tv1", "v4", "v3", "v2", "v1"), [(u - 0.6, u + 2.6)], *rail),
+            ("spread", "m1", rail[1] - rail[0], 3.2)]
+    for net in ("xp", "xn"):
+        (x0, x1), = right(bleed_halves[net])
+        paths[f"vdd to the {net} bleed"] = [
+            ("run", "tm1", strap_u[0], rail[1] - rail[0]),
+            ("run", "tm1", rail[0] - vdd_bar[1], strap_u[1] - strap_u[0]),
+            ("run", "tm1", strap_u[0] - x0, vdd_bar[1] - well_y),
+            *under(("tv1", "v4", "v3", "v2", "v1"), [(x0, x1)], *vdd_bar),
+            ("run", "m1", vdd_bar[0] - bleed_y - 4.5, 5 * 0.16), ("spread", "m1", 4.5, 5 * 0.16)]
+
+    centre = (0, (row_y[1] + row_y[ROWS]) / 2 + 0.3)
+    return paths, placed, centre
+
+
+# path resistance
+
+ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1",
+         "v1": "Via1", "v2": "Via2", "v3": "Via3", "v4": "Via4", "tv1": "TopVia1"}
+
+
+def kit_resistance(text):
+    """Sheet resistance of each metal (RPSQ) and resistance of each cut (RPV) from the kit's ITF stack."""
+    found = {}
+    for kind, name, fields in re.findall(r"^\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}", text, re.MULTILINE):
+        value = re.search(r"\b(RPSQ|RPV)\s*=\s*([0-9.eE+-]+)", fields)
+        if value and value.group(1) == ("RPSQ" if kind == "CONDUCTOR" else "RPV"):
+            found[name] = float(value.group(2))
+    missing = [name for name in NAMES.values() if name not in found]
+    if missing:
+        raise ValueError(f"no resistance for {', '.join(missing)} in the ITF text")
+    return {layer: found[name] for layer, name in NAMES.items()}
+
+
+def drawn_cuts(cell, layer, x0, y0, x1, y1):
+    """Cuts of the layer drawn in the cell with their centres inside the box."""
+    if layer not in CUTS:
+        raise ValueError(f"{layer} is not a cut layer")
+    number, kind = LAYERS[layer]
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    total = 0
+    for polygon in cell.polygons:
+        if polygon.layer == number and polygon.datatype == kind:
+            (a, b), (c, d) = polygon.bounding_box()
+            total += x0 <= (a + c) / 2 <= x1 and y0 <= (b + d) / 2 <= y1
+    return total
+
+
+def resistance(steps, ohms_per):
+    """Squares and cuts of one half of a path, and the ohms of both halves in parallel.
+
+    A run is (run, layer, length, width). A spread run takes its current in evenly along its length and counts
+    the mean drop, a third of its squares. A section of a longer spread run adds its start from the exit and the
+    whole run's length. Cuts are (cuts, layer, count)."""
+    squares, cuts, total = {}, {}, 0.0
+    for step in steps:
+        kind, layer = step[:2]
+        if kind == "cuts":
+            count = step[2]
+            if layer not in CUTS or count <= 0:
+                raise ValueError(f"bad cut step {step}")
+            cuts[layer] = cuts.get(layer, 0) + count
+            total += ohms_per[layer] / count
+            continue
+        if kind not in ("run", "spread") or layer not in METALS:
+            raise ValueError(f"bad step {step}")
+        length, width = step[2:4]
+        if length <= 0 or width <= 0:
+            raise ValueError(f"{step}: length and width must be positive")
+        count = length / width
+        if kind == "spread":
+            start, whole = step[4:6] if len(step) > 4 else (0.0, length)
+            if start < 0 or start + length > whole + 1e-9:
+                raise ValueError(f"{step}: the section lies outside its run")
+            count = whole / (3 * width) * ((1 - start / whole) ** 3 - (1 - (start + length) / whole) ** 3)
+        squares[layer] = squares.get(layer, 0) + count
+        total += count * ohms_per[layer]
+    return squares, cuts, total / 2
+
+
+def centroids(placed, centre):
+    """Each bit's P and N centroids as offsets (x, y) in um from the centre, and its units a side."""
+    found = {}
+    for bit in range(5):
+        offsets = []
+        for side in "pn":
+            spots = placed.get(f"{side}{bit}d")
+            if not spots:
+                raise ValueError(f"no {side.upper()} units of bit {bit}")
+            offsets.append(tuple(sum(spot[k] for spot in spots) / len(spots) - centre[k] for k in range(2)))
+        if len(placed[f"p{bit}d"]) != len(placed[f"n{bit}d"]):
+            raise ValueError(f"bit {bit} has {len(placed[f'p{bit}d'])} P units and {len(placed[f'n{bit}d'])} N units")
+        found[bit] = (*offsets, len(placed[f"p{bit}d"]))
+    return found
+
+
+def report(paths, placed, centre, itf):
+    ohms_per = kit_resistance(itf.read_text())
+    print(f"Path resistance from {itf} (RPSQ, RPV); squares and cuts of one half, ohm of both halves in parallel")
+    print(f"{'path':36} {'squares':28} {'cuts':52} {'ohm':>6}")
+    worst = []
+    for name, steps in paths.items():
+        squares, cuts, ohms = resistance(steps, ohms_per)
+        metal = ", ".join(f"{NAMES[layer]} {value:.1f}" for layer, value in squares.items())
+        vias = ", ".join(f"{NAMES[layer]} {value:g}" for layer, value in cuts.items())
+        print(f"{name:36} {metal:28} {vias:52} {ohms:6.3f}")
+        if ohms >= 1:
+            worst.append(f"{name} ({ohms:.3f} ohm)")
+
+    print(f"\nDAC bit centroids from the array's centre ({centre[0]:.2f}, {centre[1]:.2f}) um")
+    for bit, (p, n, units) in centroids(placed, centre).items():
+        print(f"bit {bit}: P ({p[0]:+.2f}, {p[1]:+.2f}) um, N ({n[0]:+.2f}, {n[1]:+.2f}) um, P to N {math.dist(p, n):.2f} um,"
+              f" {units} units a side")
+    if worst:
+        raise SystemExit(f"paths of 1 ohm or more: {', '.join(worst)}")
 
 
 if __name__ == "__main__":
     BUILD.mkdir(parents=True, exist_ok=True)
-    draw()
+    report(*draw(), Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / ITF)
     out = gdstk.Library("sutmix_core")
     out.add(top, *top.dependencies(True))
     out.write_gds(str(BUILD / "sutmix_core.gds"))
