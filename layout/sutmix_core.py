@@ -24,6 +24,53 @@ top.flatten(True)
 layout.write(out)
 """
 
+# Metal-only connectivity of the written cell: the net of every tap and of the M5 under each given point. The
+# substrate is left out, because LVS joins a floating tap to vss through it.
+TIES_SCRIPT = """
+import json, pya
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+top.flatten(-1, True)
+l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
+
+
+def layer(number):
+    return l2n.make_layer(layout.layer(number, 0), f"l{number}")
+
+
+activ, psd, nwell, cont = layer(1), layer(14), layer(31), layer(6)
+numbers = (8, 10, 30, 50, 67, 126)
+metals = [layer(number) for number in numbers]
+cuts = [layer(number) for number in (19, 29, 49, 66, 125)]
+ties = {"ptap": (activ & psd) - nwell, "ntap": (activ & nwell) - psd}
+for name, region in ties.items():
+    l2n.register(region, name)
+    l2n.connect(region)
+    l2n.connect(region, cont)
+for shapes in (cont, *metals, *cuts):
+    l2n.connect(shapes)
+l2n.connect(cont, metals[0])
+for lower, cut, upper in zip(metals, cuts, metals[1:]):
+    l2n.connect(lower, cut)
+    l2n.connect(cut, upper)
+for number, metal in zip(numbers, metals):
+    l2n.connect(metal, l2n.make_text_layer(layout.layer(number, 25), f"t{number}"))
+l2n.extract_netlist()
+
+found = {name: {} for name in ties}
+for circuit in l2n.netlist().each_circuit_top_down():
+    for net in circuit.each_net():
+        for name, region in ties.items():
+            count = l2n.shapes_of_net(net, region, True).count()
+            if count:
+                found[name][net.expanded_name()] = count
+    break
+probes = [l2n.probe_net(metals[4], pya.DPoint(x, y)) for x, y in json.loads(plates)]
+found["plates"] = [net.expanded_name() if net else None for net in probes]
+print(json.dumps(found))
+"""
+
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
           "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
@@ -657,7 +704,8 @@ def draw():
             ("run", "m1", vdd_bar[0] - bleed_y - 4.5, 5 * 0.16), ("spread", "m1", 4.5, 5 * 0.16)]
 
     centre = (0, (row_y[1] + row_y[ROWS]) / 2 + 0.3)
-    return paths, placed, centre
+    plates = [(s * (cap_u + 8.75), cap_y + 8.75) for s in SIDES]
+    return paths, placed, centre, plates
 
 
 # path resistance
@@ -726,6 +774,32 @@ def resistance(steps, ohms_per):
     return squares, cuts, total / 2
 
 
+def tie_nets(gds, plates):
+    """Nets that the taps and the capacitor plates at the given points reach through metal alone."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    script = BUILD / "ties.py"
+    script.write_text(TIES_SCRIPT)
+    run = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"plates={json.dumps(plates)}", "-r", str(script)],
+                         capture_output=True, text=True)
+    if run.returncode:
+        raise SystemExit(f"tie check failed on {gds}: {run.stderr.strip()}")
+    return json.loads(run.stdout.strip().splitlines()[-1])
+
+
+def check_ties(found):
+    """Every ptap on vss, every ntap on vdd and every listed plate on vss, each through metal."""
+    wrong = [f"{count} {kind} shapes on {net}" for kind, want in (("ptap", "vss"), ("ntap", "vdd"))
+             for net, count in found[kind].items() if net != want]
+    wrong += [f"a plate on {net or 'no net'}" for net in found["plates"] if net != "vss"]
+    if not found["ptap"] or not found["plates"]:
+        wrong.append("no taps or no plates found")
+    print(f"through metal: {sum(found['ptap'].values())} ptap shapes and {len(found['plates'])} IF capacitor plates on"
+          f" {', '.join(sorted(set(found['ptap']) | {str(net) for net in found['plates']}))}, {sum(found['ntap'].values())} ntap shapes on"
+          f" {', '.join(sorted(found['ntap']))}")
+    if wrong:
+        raise SystemExit(f"not through metal: {'; '.join(wrong)}")
+
+
 def centroids(placed, centre):
     """Each bit's P and N centroids as offsets (x, y) in um from the centre, and its units a side."""
     found = {}
@@ -765,7 +839,13 @@ def report(paths, placed, centre, itf):
 
 if __name__ == "__main__":
     BUILD.mkdir(parents=True, exist_ok=True)
-    report(*draw(), Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / ITF)
+    paths, placed, centre, plates = draw()
+    report(paths, placed, centre, Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / ITF)
     out = gdstk.Library("sutmix_core")
     out.add(top, *top.dependencies(True))
     out.write_gds(str(BUILD / "sutmix_core.gds"))
+    try:
+        check_ties(tie_nets(BUILD / "sutmix_core.gds", plates))
+    except SystemExit:
+        (BUILD / "sutmix_core.gds").unlink()
+        raise

@@ -160,3 +160,52 @@ def test_each_bit_is_centred_and_bit_0_takes_the_free_pair_nearest_the_centre():
     assert n == (core.COLUMNS - 1 - p[0], p[1])
     free = [(c, r) for c in range(core.COLUMNS) for r in range(core.ROWS) if sites.get((c, r)) not in ("idac", "hd")]
     assert distance(p) == pytest.approx(min(distance(site) for site in free))
+
+
+# taps and plates through metal
+
+def test_taps_and_plates_on_their_rails_pass(capsys):
+    core.check_ties({"ptap": {"vss": 18}, "ntap": {"vdd": 7}, "plates": ["vss", "vss"]})
+    assert "18 ptap shapes and 2 IF capacitor plates on vss, 7 ntap shapes on vdd" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("found", [
+    {"ptap": {"vss": 13, "$36": 5}, "ntap": {"vdd": 8}, "plates": ["vss", "vss"]},
+    {"ptap": {"vss": 13}, "ntap": {"vdd": 8}, "plates": ["$36", "vss"]},
+    {"ptap": {"vss": 13}, "ntap": {"vss": 8}, "plates": ["vss", "vss"]},
+    {"ptap": {"vss": 13}, "ntap": {"vdd": 8}, "plates": [None, "vss"]},
+    {"ptap": {}, "ntap": {}, "plates": []},
+])
+def test_a_tap_or_plate_off_its_rail_or_nothing_found_fails(found):
+    with pytest.raises(SystemExit):
+        core.check_ties(found)
+
+
+def test_a_tap_reaches_vss_only_through_its_own_metal(tmp_path, monkeypatch):
+    monkeypatch.setattr(core, "BUILD", tmp_path)
+    cell = gdstk.Cell("ties")
+    monkeypatch.setattr(core, "top", cell)
+    for x in (0, 10):
+        core.box("activ", x, 0, x + 1, 5)
+        cell.add(gdstk.rectangle((x - 0.1, -0.1), (x + 1.1, 5.1), layer=14))
+        core.cuts("cont", x + 0.1, 0.1, x + 0.9, 4.9, 0.16, 0.18)
+        core.box("m1", x, 0, x + 1, 5)
+    core.via(0, 0, 1, 5, 1, 5)
+    core.box("m5", -5, 0, 1, 5)
+    core.box("m5", 20, 0, 30, 10)
+    core.label("m5", "vss", -4, 2)
+    library = gdstk.Library("ties")
+    library.add(cell)
+    library.write_gds(str(tmp_path / "ties.gds"))
+    found = core.tie_nets(tmp_path / "ties.gds", [(-2, 2), (25, 5)])
+    assert found["ptap"]["vss"] == 1 and len(found["ptap"]) == 2
+    assert found["plates"][0] == "vss" and found["plates"][1] != "vss"
+    with pytest.raises(SystemExit):
+        core.check_ties(found)
+
+
+def test_an_unreadable_layout_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(core, "BUILD", tmp_path)
+    (tmp_path / "garbled.gds").write_bytes(b"not a layout")
+    with pytest.raises(SystemExit):
+        core.tie_nets(tmp_path / "garbled.gds", [])
