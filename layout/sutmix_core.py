@@ -600,6 +600,8 @@ def draw():
     load_y = pad[1] + 0.13
     ifp_strap, ifn_neck = (4.3, 9.0), 2.8
     box("tm1", -outer, quad_y, outer, quad_y + 4)
+    # Under the ifp straps the band is Metal3 alone, and the ifp pads keep 1.5 um from the neck. Both cut the ifp to
+    # ifn coupling, which the first redraw had at 22 fF.
     box("m3", -inner, band[0], inner, band[1])
     for x0, x1 in ((-inner, -ifp_strap[1] - 0.5), (-ifp_strap[0] + 0.5, ifp_strap[0] - 0.5), (ifp_strap[1] + 0.5, inner)):
         via(x0, band[0], x1, band[1], 3, 5)
