@@ -59,7 +59,7 @@ code-sweep: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.code_sweep
 
 mc: all $(CORE_NETLIST)
-	$(PYTHON) -m sutmix.mc --jobs 3
+	$(PYTHON) -m sutmix.mc --jobs 2
 
 review-r2: all
 	$(PYTHON) -m sutmix.review r2 --samples 24 --jobs 3

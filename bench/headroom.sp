@@ -1,4 +1,4 @@
-* headroom: replica feed and V_X at the operating point, then switch Vds and LO swing at 100 mV input
+* headroom: VDS - VDSAT of the bias mirrors and cascodes, then switch Vds, LO swing and the transconductor copy
 .param lo_amp=0.4 rf_amp=0.1046 rf2_amp=0
 .include $ROOT/bench/sutmix_tb.inc
 vdd vdd 0 {vdd}
@@ -12,17 +12,62 @@ vc0 c0 0 0
 vtrim trim_en 0 0
 vclk cmp_clk 0 0
 
+* sense copies of the transconductor and its replica
+* Each copy's gate follows vg and its drain follows the drain of the device it copies, so its current is that
+* device's bias current without a probe inside the drawn core. The RF on the real gates is left out.
+esg sg 0 xdut.vg 0 1
+esdp sdp 0 xdut.xcore.xp 0 1
+esdn sdn 0 xdut.xcore.xn 0 1
+esdr sdr 0 xdut.xbias.vxr 0 1
+visp sdp sdp_i 0
+visn sdn sdn_i 0
+visr sdr sdr_i 0
+xsensep sdp_i sg 0 0 sg13_lv_nmos w=120u l=0.3u ng=10
+xsensen sdn_i sg 0 0 sg13_lv_nmos w=120u l=0.3u ng=10
+xsenser sdr_i sg 0 0 sg13_lv_nmos w=24u l=0.3u ng=2
+
 .control
 op
 let vx_v = v(xdut.xbias.vx)
+let vxr_v = v(xdut.xbias.vxr)
 let feed_vsd_v = v(vdd) - v(xdut.vgsw)
 let feed_vdsat_v = @n.xdut.xbias.xpw1.nsg13_lv_pmos[vdss]
 let feed_margin_v = feed_vsd_v - abs(feed_vdsat_v)
 let vgsw_v = v(xdut.vgsw)
-print vx_v feed_vsd_v feed_vdsat_v feed_margin_v vgsw_v
-save v(ifp) v(ifn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn)
+print vx_v vxr_v feed_vsd_v feed_vdsat_v feed_margin_v vgsw_v
+let nref_margin_v = abs(@n.xdut.xbias.xnref.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnref.nsg13_lv_nmos[vdss])
+let np_margin_v = abs(@n.xdut.xbias.xnp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnp.nsg13_lv_nmos[vdss])
+let nw_margin_v = abs(@n.xdut.xbias.xnw.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnw.nsg13_lv_nmos[vdss])
+let nvs_margin_v = abs(@n.xdut.xbias.xnvs.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnvs.nsg13_lv_nmos[vdss])
+let pref_margin_v = abs(@n.xdut.xbias.xpref.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpref.nsg13_lv_pmos[vdss])
+let ptail_margin_v = abs(@n.xdut.xbias.xptail.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xptail.nsg13_lv_pmos[vdss])
+let pcas_margin_v = abs(@n.xdut.xbias.xpcas.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpcas.nsg13_lv_pmos[vdss])
+let pb1_margin_v = abs(@n.xdut.xbias.xpb1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpb1.nsg13_lv_pmos[vdss])
+let pb2_margin_v = abs(@n.xdut.xbias.xpb2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpb2.nsg13_lv_pmos[vdss])
+let nbr_margin_v = abs(@n.xdut.xbias.xnbr.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnbr.nsg13_lv_nmos[vdss])
+let nbc_margin_v = abs(@n.xdut.xbias.xnbc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnbc.nsg13_lv_nmos[vdss])
+let nd_margin_v = abs(@n.xdut.xbias.xnd.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnd.nsg13_lv_nmos[vdss])
+let ndc_margin_v = abs(@n.xdut.xbias.xndc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xndc.nsg13_lv_nmos[vdss])
+let pdr_margin_v = abs(@n.xdut.xbias.xpdr.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpdr.nsg13_lv_pmos[vdss])
+let pdac_margin_v = abs(@n.xdut.xbias.xpdac.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpdac.nsg13_lv_pmos[vdss])
+let pwref_margin_v = abs(@n.xdut.xbias.xpwref.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpwref.nsg13_lv_pmos[vdss])
+let pw1_margin_v = abs(@n.xdut.xbias.xpw1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpw1.nsg13_lv_pmos[vdss])
+let pw2_margin_v = abs(@n.xdut.xbias.xpw2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpw2.nsg13_lv_pmos[vdss])
+let nsr_margin_v = abs(@n.xdut.xbias.xnsr.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnsr.nsg13_lv_nmos[vdss])
+let nsc_margin_v = abs(@n.xdut.xbias.xnsc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnsc.nsg13_lv_nmos[vdss])
+let ncas_margin_v = abs(@n.xdut.xbias.xncas.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xncas.nsg13_lv_nmos[vdss])
+let ngr_margin_v = abs(@n.xdut.xbias.xngr.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xngr.nsg13_lv_nmos[vdss])
+let lobuf_ref_margin_v = abs(@n.xdut.xlobuf.xref.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlobuf.xref.nsg13_lv_nmos[vdss])
+let lobuf_tail_margin_v = abs(@n.xdut.xlobuf.xtail.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlobuf.xtail.nsg13_lv_nmos[vdss])
+let lobuf_bias_margin_v = abs(@n.xdut.xlobuf.xbias.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlobuf.xbias.nsg13_lv_nmos[vdss])
+print nref_margin_v np_margin_v nw_margin_v nvs_margin_v pref_margin_v ptail_margin_v
+print pcas_margin_v pb1_margin_v pb2_margin_v nbr_margin_v nbc_margin_v nd_margin_v
+print ndc_margin_v pdr_margin_v pdac_margin_v pwref_margin_v pw1_margin_v pw2_margin_v
+print nsr_margin_v nsc_margin_v ncas_margin_v ngr_margin_v lobuf_ref_margin_v lobuf_tail_margin_v
+print lobuf_bias_margin_v
+save v(ifp) v(ifn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) i(visp) i(visn) i(visr)
 tran 5p 40n 20n 5p
-linearize v(ifp) v(ifn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn)
-wrdata headroom.txt v(ifp) v(ifn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn)
+linearize v(ifp) v(ifn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) i(visp) i(visn) i(visr)
+wrdata headroom.txt v(ifp) v(ifn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) i(visp) i(visn) i(visr)
 .endc
 .end

@@ -3,6 +3,8 @@
 Magic writes one MOS a finger, which nearly doubles the transient time of the whole-mixer benches. Fingers with
 the same gate, bulk, length and drain-source pair are one device of the schematic, so they are written as one
 instance with the widths, junction areas and perimeters added up. Dummies with every terminal on one net go.
+The DAC's long unit sinks and their reference units stay one device a finger, so that each unit draws its own
+mismatch as it does in the schematic.
 """
 
 import argparse
@@ -13,6 +15,8 @@ from pathlib import Path
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+# the DAC's units, sinks and reference alike; nothing else in the core is 10 um long
+UNMERGED = {("sg13_lv_nmos", 10e-6)}
 
 
 class NetlistError(RuntimeError):
@@ -55,6 +59,9 @@ def merge(text):
             if drain == gate == source == bulk:
                 continue
             key = (model, gate, bulk, values["l"], frozenset((drain, source)))
+            if any(model == kind and abs(number(values["l"]) - length) < 1e-9 * length
+                   for kind, length in UNMERGED):
+                key = (*key, name)
             if key not in groups:
                 groups[key] = {"name": name, "drain": drain, "source": source, "fingers": 0,
                                **{part: 0.0 for part in SUMMED}}
@@ -75,7 +82,7 @@ def merge(text):
         if isinstance(item, str):
             written.append(item)
             continue
-        model, gate, bulk, length, _ = item
+        model, gate, bulk, length = item[:4]
         group = groups[item]
         written.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
                        f"w={group['w'] * 1e6:.6g}u l={length} ng={group['fingers']} "

@@ -2,17 +2,17 @@
 .subckt sutmix_lobuf vdd vss lop lon itail vgsw gp gn
 
 * tail mirror
-xref itail itail vss vss sg13_lv_nmos w=0.8u l=1u ng=1
-* 25 uA/um, gm/ID 5.3 to 6.0 over corners
-xtail tail itail vss vss sg13_lv_nmos w=0.8u l=1u ng=1 m=94
-* 94 units, 1.88 mA nominal
+xrsh itail nrt vss rppd w=1u l=15u b=0
+xref nrt itail vss vss sg13_lv_nmos w=3.2u l=1u ng=1
+* 10 kohm holds the reference's drain 0.2 V below its gate, near the tail node at 1.08 V. A pair
+* replica here, gated from vbias, gave the buffer a second operating point with the tail off.
+xtail tail itail vss vss sg13_lv_nmos w=3.2u l=1u ng=1 m=94
+* 94 units, 1.88 mA nominal; four times the first width, so the tail keeps saturation at 1.08 V
 
 * input bias
-xbias vbias itail vss vss sg13_lv_nmos w=0.8u l=1u ng=1
-xrbias vdd vbias vss rppd w=0.5u l=22u b=0
-* The input common mode is held about 0.24 V below vdd, so it follows the output level. At
-* ss_1v08_m40c this leaves the tail near 0.18 V and about 15% short of current, which we accept
-* to keep the pair out of deep triode at ff_1v32_105c.
+xbias vbias itail vss vss sg13_lv_nmos w=3.2u l=1u ng=1
+xrbias vdd vbias vss rppd w=0.5u l=17.5u b=0
+* The input common mode is held about 0.19 V below vdd, so it follows the output level.
 xrinp vbias inp vss rppd w=0.5u l=19u b=0
 xrinn vbias inn vss rppd w=0.5u l=19u b=0
 

@@ -75,8 +75,9 @@ def dac(folder):
 
 
 def headroom(folder):
-    """Lowest Vds of the on switch of each quad pair over the window, and the LO swing at the quad's gates."""
-    names = ["ifp", "ifn", "xp", "xn", "gp", "gn", "rfp", "rfn"]
+    """Lowest Vds of the on switch of each quad pair, the LO swing at the quad's gates, and the transconductor's
+    bias current over its replica's, from the sense copies."""
+    names = ["ifp", "ifn", "xp", "xn", "gp", "gn", "rfp", "rfn", "isp", "isn", "isr"]
     record = measure.read_wrdata(folder / "headroom.txt", names)
     windowed = {name: whole(*record[name]) for name in names}
     time = windowed["ifp"][0]
@@ -84,9 +85,66 @@ def headroom(folder):
     gate_p_high = values["gp"] > values["gn"]
     on_xp = np.where(gate_p_high, values["ifp"], values["ifn"]) - values["xp"]
     on_xn = np.where(gate_p_high, values["ifn"], values["ifp"]) - values["xn"]
+    replica = measure.mean(time, values["isr"])
+    if not replica > 0:
+        raise measure.MeasurementError(f"headroom.txt: replica current {replica}")
+    copy = (measure.mean(time, values["isp"]) + measure.mean(time, values["isn"])) / 2 / replica
     return {"switch_vds_min_v": float(min(on_xp.min(), on_xn.min())),
             "lo_gates_mv": measure.tone(time, values["gp"] - values["gn"], LO_HZ) * 1e3,
-            "pins_mv": measure.tone(time, values["rfp"] - values["rfn"], RF_HZ) * 1e3}
+            "pins_mv": measure.tone(time, values["rfp"] - values["rfn"], RF_HZ) * 1e3,
+            "copy_ratio": copy,
+            "quad_sources_v": (measure.mean(time, values["xp"]) + measure.mean(time, values["xn"])) / 2}
+
+
+def least_margin(figures):
+    """The device with the least VDS - VDSAT among the headroom bench's printed margins."""
+    margins = {name[:-len("_margin_v")]: value for name, value in figures.items() if name.endswith("_margin_v")}
+    if not margins:
+        raise measure.MeasurementError("no device margins among the printed figures")
+    device = min(margins, key=margins.get)
+    return device, margins[device]
+
+
+STARTUP_LINES = ["ibias", "vg", "vgsw", "vbp", "itail", "idac", "gp", "gn", "nbw", "vcas", "vcd", "pdr", "vga",
+                 "lobuf_vbias"]
+STARTUP_LO_ON_S = 2.4e-6
+STARTUP_TOLERANCE = 0.01
+RIPPLE_WINDOW_S = 20e-9
+
+
+def settling_time(time, value, target, stop):
+    """Time after which the line stays within the tolerance of its target up to stop, or None if it does not."""
+    if not target > 0:
+        raise measure.MeasurementError(f"target {target} V: a bias line must sit above vss")
+    inside = time < stop
+    time, value = time[inside], value[inside]
+    outside = np.abs(value - target) > STARTUP_TOLERANCE * target
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(time[0])
+    return float(time[np.nonzero(outside)[0][-1] + 1])
+
+
+def startup(folder):
+    """Time for each bias line to settle within 1% of the operating point at full supply after the ramp, and the
+    2LO ripple on vgsw (peak to peak) once the LO runs."""
+    record = measure.read_wrdata(folder / "startup.txt", STARTUP_LINES)
+    targets = measure.read_wrdata(folder / "startup_op.txt", STARTUP_LINES, least_rows=1)
+    time = record["vgsw"][0]
+    if time[-1] < STARTUP_LO_ON_S + RIPPLE_WINDOW_S:
+        raise measure.MeasurementError(f"startup.txt ends at {time[-1]:g} s, before the ripple window")
+    found, late = {}, []
+    for name in STARTUP_LINES:
+        settled = settling_time(time, record[name][1], targets[name][1][0], STARTUP_LO_ON_S)
+        if settled is None:
+            late.append(name)
+            settled = STARTUP_LO_ON_S
+        found[f"{name}_settle_us"] = settled * 1e6
+    steps = round(RIPPLE_WINDOW_S / 5e-12)
+    grid = time[-1] - RIPPLE_WINDOW_S + np.arange(steps) * 5e-12
+    ripple = 2 * measure.tone(grid, np.interp(grid, time, record["vgsw"][1]), 2 * LO_HZ)
+    return {"settle_us": max(found.values()), "unsettled_lines": len(late), "vgsw_ripple_mv": ripple * 1e3, **found}
 
 
 BOLTZMANN = 1.380649e-23
@@ -110,7 +168,8 @@ def noise(folder, temp_c):
     return {"nf_held_db": 10 * math.log10(held), "nf_dsb_db": 10 * math.log10(dsb)}
 
 
-BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise, "headroom": headroom}
+BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise, "headroom": headroom,
+           "startup": startup}
 
 
 def main(arguments):

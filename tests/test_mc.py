@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from sutmix import mc, measure
@@ -23,3 +24,17 @@ def test_summary_counts_the_seeds_past_a_limit():
 def test_summary_needs_two_values():
     with pytest.raises(measure.MeasurementError):
         mc.summary("lo_mv", [])
+
+
+def test_summary_holds_the_tail_against_the_limit_in_both_senses():
+    steps = [1.43, 1.44, 1.45, 1.46]
+    sigma = np.std(steps, ddof=1)
+    assert mc.tail_value("max", steps) == pytest.approx(1.445 + 4 * sigma)
+    assert mc.tail_value("min", steps) == pytest.approx(1.445 - 4 * sigma)
+    assert "mean plus 4 sigma +1.497, within the max" in mc.summary("lsb_mv", steps)
+    assert "past the min" in mc.summary("range_mv", [20.1, 20.3, 20.5])
+
+
+def test_summary_refuses_a_seed_without_a_value():
+    with pytest.raises(measure.MeasurementError):
+        mc.summary("lsb_mv", [1.4, float("nan"), 1.41])

@@ -32,6 +32,26 @@ def test_other_gates_stay_apart_and_shorted_dummies_go():
     assert "cap_cmim" in found["X5"]
 
 
+def test_dac_units_stay_one_device_a_finger():
+    units = "\n".join(f"X{20 + index} d idac vss vss sg13_lv_nmos ad=0.20p pd=1.88u as=0.20p ps=1.88u w=0.6u l=10u "
+                       "pre_layout=0" for index in range(3))
+    text, count = merge_fingers.merge(CASE.replace("Cw0 a b", units + "\nCw0 a b"))
+    found = devices(text)
+    assert count == 2 + 3
+    for index in range(3):
+        assert "w=0.6u l=10u ng=1" in found[f"X{20 + index}"]
+    # the same fingers one length step away still merge
+    text, count = merge_fingers.merge(CASE.replace("Cw0 a b", units.replace("l=10u", "l=9.5u") + "\nCw0 a b"))
+    assert count == 2 + 1 and "w=1.8u l=9.5u ng=3" in devices(text)["X20"]
+
+
+def test_long_pmos_fingers_still_merge():
+    units = "\n".join(f"X{20 + index} d g vdd vdd sg13_lv_pmos ad=0.20p pd=1.88u as=0.20p ps=1.88u w=1u l=10u "
+                       "pre_layout=0" for index in range(2))
+    text, count = merge_fingers.merge(CASE.replace("Cw0 a b", units + "\nCw0 a b"))
+    assert count == 3 and "ng=2" in devices(text)["X20"]
+
+
 def test_wiring_capacitors_are_kept():
     assert "Cw0 a b 1.5e-15" in merge_fingers.merge(CASE)[0]
 

@@ -101,8 +101,9 @@ def test_compress_change_is_a_magnitude_in_both_orders(tmp_path):
     assert found["pin_large_mv"] == pytest.approx(50.0, rel=1e-3)
 
 
-def headroom_record(path, low_xp, low_xn):
-    """Quad gates switching at the LO, each pair's on switch left with a known least Vds."""
+def headroom_record(path, low_xp, low_xn, sense=(1.0e-3, 1.02e-3, 0.2e-3)):
+    """Quad gates switching at the LO, each pair's on switch left with a known least Vds, and the sense copies'
+    currents of the transconductor and its replica."""
     time = np.arange(20e-9, 40e-9 + STEP / 2, STEP)
     lo = np.sin(2 * np.pi * 2.35e9 * time)
     gp, gn = 0.85 + 0.125 * lo, 0.85 - 0.125 * lo
@@ -110,7 +111,8 @@ def headroom_record(path, low_xp, low_xn):
     vds = lambda low: 0.4 - (0.4 - low) * np.abs(lo)
     xp = np.where(lo > 0, ifp, ifn) - vds(low_xp)
     xn = np.where(lo > 0, ifn, ifp) - vds(low_xn)
-    write(path / "headroom.txt", [ifp, ifn, xp, xn, gp, gn, 0.05 * lo, -0.05 * lo], time)
+    currents = [np.full_like(time, current) for current in sense]
+    write(path / "headroom.txt", [ifp, ifn, xp, xn, gp, gn, 0.05 * lo, -0.05 * lo, *currents], time)
 
 
 def test_headroom_takes_the_lower_pair_in_both_orders(tmp_path):
@@ -124,3 +126,36 @@ def test_headroom_takes_the_lower_pair_in_both_orders(tmp_path):
 def test_headroom_fails_without_its_record(tmp_path):
     with pytest.raises(measure.MeasurementError):
         post.headroom(tmp_path)
+
+
+def test_headroom_copy_ratio_and_quad_sources(tmp_path):
+    headroom_record(tmp_path, 0.15, 0.25)
+    found = post.headroom(tmp_path)
+    assert found["copy_ratio"] == pytest.approx(5.05, rel=1e-6)
+    assert 0.3 < found["quad_sources_v"] < 0.9
+
+
+def test_headroom_fails_on_a_replica_current_of_the_wrong_sign(tmp_path):
+    headroom_record(tmp_path, 0.15, 0.25, sense=(1.0e-3, 1.0e-3, -0.2e-3))
+    with pytest.raises(measure.MeasurementError):
+        post.headroom(tmp_path)
+
+
+def test_headroom_fails_on_a_record_without_the_sense_currents(tmp_path):
+    headroom_record(tmp_path, 0.15, 0.25)
+    table = np.loadtxt(tmp_path / "headroom.txt")
+    np.savetxt(tmp_path / "headroom.txt", table[:, :16])
+    with pytest.raises(measure.MeasurementError):
+        post.headroom(tmp_path)
+
+
+def test_least_margin_names_the_device_in_both_orders():
+    for figures in ({"ncas_margin_v": 0.12, "ndc_margin_v": 0.03, "vx_v": 0.28},
+                    {"ndc_margin_v": 0.03, "vx_v": 0.28, "ncas_margin_v": 0.12}):
+        assert post.least_margin(figures) == ("ndc", 0.03)
+    assert post.least_margin({"tail_margin_v": -0.05, "ref_margin_v": 0.2}) == ("tail", -0.05)
+
+
+def test_least_margin_fails_without_margins():
+    with pytest.raises(measure.MeasurementError):
+        post.least_margin({"vx_v": 0.28})
