@@ -17,7 +17,7 @@ xnvs vg ibias vss vss sg13_lv_nmos w=3u l=1u ng=1
 xpref vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1
 xptail itail vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1
 xpcas vga vbp vdd vdd sg13_lv_pmos w=52.8u l=1u ng=11
-* eleven units: 200 uA for the replica and 20 uA for the vg shift
+* eleven units: the replica's 200 uA and about one more for the vg shift
 xpb1 tb vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1
 xpb2 vcd vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1
 
