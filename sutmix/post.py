@@ -44,13 +44,17 @@ def conv(folder):
 
 
 def compress(folder):
+    """Gain changes from 5 mV to 100 mV and to 300 mV at the pins, signed, and the 100 mV change as a magnitude."""
     names = ["ifp", "ifn", "rfp", "rfn"]
     small = conversion(measure.read_wrdata(folder / "small.txt", names), RF_HZ, IF_HZ)
-    record = measure.read_wrdata(folder / "large.txt", names)
-    large = conversion(record, RF_HZ, IF_HZ)
-    pins = measure.tone(*whole(*differential(record, "rfp", "rfn")), RF_HZ)
-    return {"gain_small_db": small, "gain_large_db": large, "gain_change_db": abs(large - small),
-            "pin_large_mv": pins * 1e3}
+    found = {"gain_small_db": small}
+    for label, name in (("large", "100"), ("large_300", "300")):
+        record = measure.read_wrdata(folder / f"{label}.txt", names)
+        large = conversion(record, RF_HZ, IF_HZ)
+        pins = measure.tone(*whole(*differential(record, "rfp", "rfn")), RF_HZ)
+        found |= {f"gain_{label}_db": large, f"gain_change_{name}_db": large - small, f"pin_{label}_mv": pins * 1e3}
+    found["gain_change_db"] = abs(found["gain_change_100_db"])
+    return found
 
 
 def lo_leak(folder):
@@ -94,20 +98,40 @@ SOURCE_OHM = 100.0
 REFERENCE_KELVIN = 290.0
 
 
+def excess(path, source, reference):
+    """Noise factor less one of one .noise point, from its input-referred density, and the point's gain."""
+    record = measure.read_wrdata(path, ["inoise", "onoise"], least_rows=1)
+    density, output = record["inoise"][1][0], record["onoise"][1][0]
+    if not (density > 0 and output > 0):
+        raise measure.MeasurementError(f"{path.name}: input noise {density}, output noise {output}")
+    return (density ** 2 - source) / reference, output / density
+
+
 def noise(folder, temp_c):
-    """DSB estimate: excess noise of the held quad, scaled by pi^2/8 for commutation with both sidebands."""
+    """DSB estimate from the quad held at the LO swing, scaled to the measured conversion gain.
+
+    Held noise at the IF reaches the output with the held gain, and in the mixer the source's noise comes
+    from both sidebands at the conversion gain, so the held excess scales by G_held^2 / (2 G_conv^2), which
+    is pi^2/8 for an ideal commutator. The gate-bias resistors are counted at the RF, where the mixer
+    converts their noise, in place of the IF, where the held runs count it.
+    """
     source = 4 * BOLTZMANN * (temp_c + 273.15) * SOURCE_OHM
     reference = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM
-    factors = []
-    for state in ("a", "b"):
-        record = measure.read_wrdata(folder / f"noise_{state}.txt", ["inoise", "onoise"], least_rows=1)
-        density = record["inoise"][1][0]
-        if not density > 0:
-            raise measure.MeasurementError(f"noise_{state}.txt: input noise {density}")
-        factors.append(1 + (density ** 2 - source) / reference)
-    held = sum(factors) / len(factors)
-    dsb = 1 + (held - 1) * math.pi ** 2 / 8
-    return {"nf_held_db": 10 * math.log10(held), "nf_dsb_db": 10 * math.log10(dsb)}
+    held = [excess(folder / f"noise_{state}.txt", source, reference) for state in ("a", "b")]
+    held_excess = sum(value for value, _ in held) / len(held)
+    held_gain = sum(gain for _, gain in held) / len(held)
+    gate_if, _ = excess(folder / "noise_gate_if.txt", source, reference)
+    gate_rf, _ = excess(folder / "noise_gate_rf.txt", source, reference)
+
+    record = measure.read_wrdata(folder / "noise_conv.txt", ["ifp", "ifn", "rfp", "rfn", "gp", "gn"])
+    conversion_gain = 10 ** (conversion(record, RF_HZ, IF_HZ) / 20)
+    time, lo = whole(*differential(record, "gp", "gn"))
+    scale = held_gain ** 2 / (2 * conversion_gain ** 2)
+    dsb = 1 + (held_excess - gate_if) * scale + gate_rf
+    return {"nf_held_db": 10 * math.log10(1 + held_excess), "nf_dsb_db": 10 * math.log10(dsb),
+            "held_gain_db": 20 * math.log10(held_gain), "conv_gain_db": 20 * math.log10(conversion_gain),
+            "held_scale": scale, "gate_excess_if": gate_if, "gate_excess_rf": gate_rf,
+            "lo_gates_mv": float(np.max(lo) - np.min(lo)) / 2 * 1e3}
 
 
 BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise, "headroom": headroom}

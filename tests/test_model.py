@@ -9,55 +9,245 @@ from sutmix import model, model_bench
 
 
 def linear(**changes):
-    values = dict(corner="tt_1v20_27c", transfer=(0.0, 12e-3), transfer_span_v=0.5, input_transfer=0.9,
-                  input_transfer_200=0.88, efficiency=0.9, efficiency_200=0.85, if_conductance_s=1 / 450,
-                  if_capacitance_f=0.0, quad_source_ohm=100.0, quad_source_wiring_f=50e-15, if_wiring_f=60e-15,
-                  lo_gate_peak_v=0.48, nf_dsb_db=6.0)
+    values = dict(corner="tt_1v20_27c", gm_s=12e-3, gm_200_s=12e-3, input_transfer=0.9, input_transfer_200=0.88,
+                  lo_swing_v=0.5, lo_slope_v_s=1e15, quad_overdrive_v=0.1, source_transfer=0.9,
+                  source_transfer_200=0.85, if_conductance_s=1 / 450, if_capacitance_f=0.0,
+                  quad_source_wiring_f=50e-15, if_wiring_f=60e-15, am_curve=(2.5, 0.0), am_span_v=0.4, nf_dsb_db=6.0)
     return model.Parameters(**(values | changes))
 
+
+def steering_fundamental(waveform, overdrive):
+    """Fundamental of the clipped steering of one LO period over that of a square wave, by a Fourier sum."""
+    phase = np.arange(len(waveform)) * 2 * math.pi / len(waveform)
+    steering = np.clip(waveform / (2 * overdrive), -1, 1)
+    return 2 * np.mean(steering * np.sin(phase)) / (4 / math.pi)
+
+
+# switching efficiency
+
+def test_a_square_lo_switches_without_loss():
+    assert model.switching_efficiency(0.5, 1e18, 0.1) == pytest.approx(1, abs=1e-6)
+
+
+def test_a_square_lo_inside_the_window_steers_only_part_of_the_current():
+    assert model.switching_efficiency(0.1, 1e18, 0.1) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_a_slow_sine_gives_the_closed_form():
+    # A = 4 V_ov, so r = 2 V_ov / A = 1/2, beta = pi/6 and eta = (2 beta + cos(beta)) / 2
+    swing, overdrive = 0.4, 0.1
+    slope = 2 * math.pi * model.LO_HZ * swing
+    expected = (math.pi / 3 + math.sqrt(3) / 2) / 2
+    assert model.switching_efficiency(swing, slope, overdrive) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(0.95661, abs=1e-5)
+    phase = np.arange(100000) * 2 * math.pi / 100000
+    assert steering_fundamental(swing * np.sin(phase), overdrive) == pytest.approx(expected, abs=1e-5)
+
+
+def test_a_sine_inside_the_window_gives_pi_over_four_of_its_steering():
+    swing, overdrive = 0.1, 0.1
+    slope = 2 * math.pi * model.LO_HZ * swing
+    assert model.switching_efficiency(swing, slope, overdrive) == pytest.approx(math.pi / 4 * 0.5, rel=1e-12)
+
+
+def test_a_limited_sine_matches_its_fourier_sum():
+    swing, overdrive, sharpening = 0.48, 0.13, 1.25
+    slope = 2 * math.pi * model.LO_HZ * swing * sharpening
+    phase = np.arange(100000) * 2 * math.pi / 100000
+    waveform = np.clip(swing * sharpening * np.sin(phase), -swing, swing)
+    assert model.switching_efficiency(swing, slope, overdrive) == pytest.approx(
+        steering_fundamental(waveform, overdrive), abs=1e-5)
+
+
+def test_a_steeper_lo_or_a_smaller_overdrive_switches_better():
+    slow = model.switching_efficiency(0.5, 7e9, 0.13)
+    assert model.switching_efficiency(0.5, 9e9, 0.13) > slow
+    assert model.switching_efficiency(0.5, 7e9, 0.10) > slow
+
+
+def test_the_efficiency_refuses_a_missing_lo():
+    with pytest.raises(ValueError):
+        model.switching_efficiency(0.0, 7e9, 0.13)
+
+
+# small signal
 
 def test_linear_gain_is_two_over_pi_gm_rl_times_the_terms():
     parameters = linear()
     expected = 2 / math.pi * 12e-3 * 450 * 0.9 * 0.9
-    assert model.gain(parameters) == pytest.approx(expected, rel=1e-12)
-    assert model.gain(parameters, model.IF2_HZ) == pytest.approx(expected * 0.88 * 0.85 / 0.81, rel=1e-12)
+    assert model.gain(parameters) == pytest.approx(expected, rel=1e-9)
+    assert model.gain(parameters, model.IF2_HZ) == pytest.approx(expected * 0.88 * 0.85 / 0.81, rel=1e-9)
 
 
-def test_the_record_of_a_linear_transconductor_gives_the_same_gain():
-    parameters = linear(if_capacitance_f=790e-15)
-    time, output = model.if_record(parameters, [(model.RF_HZ, 10e-3)])
-    assert model.amplitude(time, output, model.IF_HZ) / 10e-3 == pytest.approx(model.gain(parameters), rel=1e-9)
-    assert abs(model.compression_db(parameters, 0.1)) < 1e-9
+@pytest.mark.parametrize("factor", [0.5, 2.0, 1.37])
+def test_the_gain_moves_by_the_factor_on_gm(factor):
+    parameters = linear(lo_slope_v_s=8.8e9, quad_overdrive_v=0.13, if_capacitance_f=880e-15)
+    scaled = replace(parameters, gm_s=parameters.gm_s * factor)
+    assert model.gain_db(scaled) - model.gain_db(parameters) == pytest.approx(20 * math.log10(factor), abs=1e-12)
 
 
 def test_the_if_pole_lowers_the_gain_at_200_mhz():
-    parameters = linear(if_capacitance_f=790e-15, input_transfer_200=0.9, efficiency_200=0.9)
+    parameters = linear(if_capacitance_f=790e-15, input_transfer_200=0.9, source_transfer_200=0.9)
     pole = 1 / (2 * math.pi * 450 * 790e-15)
     ratio = math.hypot(1, model.IF_HZ / pole) / math.hypot(1, model.IF2_HZ / pole)
     assert model.gain(parameters, model.IF2_HZ) / model.gain(parameters) == pytest.approx(ratio, rel=1e-12)
 
 
-def test_a_cubic_term_gives_the_closed_form_intercept():
-    gm, cubic = 12e-3, -0.05
-    parameters = linear(transfer=(0.0, gm, 0.0, cubic))
-    # two tones: the intercept at the gates is sqrt(4/3 |a1/a3|), the pins lie behind the input network
-    gate = math.sqrt(4 / 3 * gm / abs(cubic))
-    expected = model.tone_dbm(gate / 0.9)
-    assert model.iip3_dbm(parameters, pins_v=2e-3) == pytest.approx(expected, abs=0.01)
+# large signal
+
+def test_the_curve_fit_recovers_an_odd_polynomial():
+    pins = np.array(model_bench.AM_PINS_V)
+    curve = (2.8, -1.5, 2.0, -3.0, 1.0)
+    output = sum(value * pins ** (2 * index + 1) for index, value in enumerate(curve))
+    assert model.fit_am_curve(pins, output) == pytest.approx(curve, rel=1e-6)
 
 
-def test_a_compressive_cubic_lowers_the_gain_by_the_describing_function():
-    gm, cubic = 12e-3, -0.05
-    parameters = linear(transfer=(0.0, gm, 0.0, cubic))
-    amplitude = 0.1 * 0.9
-    expected = 20 * math.log10(1 + 0.75 * cubic / gm * amplitude ** 2)
-    assert model.compression_db(parameters, 0.1) == pytest.approx(expected, abs=1e-6)
-    assert model.compression_db(parameters, 0.1) < 0
-
-
-def test_swings_past_the_fitted_span_are_refused():
+def test_the_curve_fit_refuses_too_few_points():
     with pytest.raises(ValueError):
-        model.compression_db(linear(transfer_span_v=0.05), 0.1)
+        model.fit_am_curve([5e-3, 0.1], [14e-3, 0.27])
+
+
+def test_a_compressive_cubic_gives_its_gain_change():
+    parameters = linear(am_curve=(2.8, -2.0))
+    expected = 20 * math.log10((2.8 - 2.0 * 0.1 ** 2) / (2.8 - 2.0 * 0.005 ** 2))
+    assert model.compression_db(parameters, 0.1) == pytest.approx(expected, abs=1e-9)
+    assert model.compression_db(parameters, 0.1) < 0
+    assert model.compression_db(linear(am_curve=(2.8, 2.0)), 0.1) > 0
+
+
+def test_the_one_db_point_of_a_cubic():
+    parameters = linear(am_curve=(2.8, -8.0))
+    # (1 - 8 A^2 / 2.8) = 10^(-1/20) against the 5 mV gain
+    small = 1 - 8.0 * 0.005 ** 2 / 2.8
+    expected = math.sqrt((1 - small * 10 ** (-1 / 20)) * 2.8 / 8.0)
+    assert model.input_p1db_v(parameters) == pytest.approx(expected, rel=1e-3)
+    assert model.input_p1db_v(linear(am_curve=(2.8, -0.1))) is None
+
+
+def test_a_cubic_gives_the_closed_form_intercept_and_products():
+    parameters = linear(am_curve=(2.5, -4.0))
+    tone = 0.02
+    found = model.two_tone(parameters, tone)
+    scale = model.gain(parameters) / 2.5
+    assert found["im3_low"] == pytest.approx(scale * 4.0 * tone ** 3, rel=1e-9)
+    assert found["im3_high"] == pytest.approx(scale * 4.0 * tone ** 3, rel=1e-9)
+    assert found["fundamental"] == pytest.approx(scale * (2.5 * tone - 3 * 4.0 * tone ** 3), rel=1e-9)
+    assert model.iip3_dbm(parameters, 1e-4) == pytest.approx(model.tone_dbm(math.sqrt(2.5 / 4.0)), abs=0.01)
+
+
+def test_the_if_load_shapes_each_product():
+    parameters = linear(am_curve=(2.5, -4.0), if_capacitance_f=790e-15)
+    flat = linear(am_curve=(2.5, -4.0))
+    found, level = model.two_tone(parameters, 0.02, 50e6), model.two_tone(flat, 0.02, 50e6)
+    for name, frequency in (("im3_low", 50e6), ("im3_high", 200e6)):
+        shape = abs(model.if_impedance(parameters, frequency)) / abs(model.if_impedance(parameters, 100e6))
+        ratio = model.gain(parameters) / model.gain(flat)
+        assert found[name] / level[name] == pytest.approx(shape * ratio, rel=1e-9)
+
+
+def test_amplitudes_past_the_fitted_span_are_refused():
+    with pytest.raises(ValueError):
+        model.compression_db(linear(am_span_v=0.05), 0.1)
+    with pytest.raises(ValueError):
+        model.two_tone(linear(am_span_v=0.05), 0.04)
+
+
+def test_compression_error_is_relative_to_the_transistors_in_both_orders():
+    assert model_bench.compression_error_pct([-0.10, -0.50], [-0.12, -0.60]) == pytest.approx(100 / 6)
+    assert model_bench.compression_error_pct([-0.60, -0.12], [-0.50, -0.10]) == pytest.approx(20)
+    # an expansion where the transistors compress is more than 100% off
+    assert model_bench.compression_error_pct([0.08, -0.5], [-0.12, -0.5]) == pytest.approx(100 * 0.2 / 0.12)
+    with pytest.raises(ValueError):
+        model_bench.compression_error_pct([-0.1], [0.0])
+    with pytest.raises(ValueError):
+        model_bench.compression_error_pct([-0.1, -0.2], [-0.1])
+
+
+# block measurements
+
+def test_the_crossing_slope_of_a_sine():
+    time = np.arange(4000) * 5e-12
+    value = 0.48 * np.sin(2 * math.pi * 2.35e9 * time + 0.3)
+    assert model_bench.crossing_slope(time, value) == pytest.approx(2 * math.pi * 2.35e9 * 0.48, rel=5e-3)
+
+
+def test_the_crossing_slope_needs_crossings():
+    time = np.arange(4000) * 5e-12
+    with pytest.raises(ValueError):
+        model_bench.crossing_slope(time, 0.2 + 0.1 * np.sin(2 * math.pi * 2.35e9 * time))
+
+
+def test_the_overdrive_follows_the_steering_slope():
+    holds = np.array([0.0, 0.01, 0.02, 0.04, 0.3])
+    steering = np.clip(holds / (2 * 0.13), -1, 1)
+    assert model_bench.steering_overdrive(holds, steering) == pytest.approx(0.13)
+    with pytest.raises(ValueError):
+        model_bench.steering_overdrive(holds, -steering)
+
+
+def test_a_held_quantity_averages_over_the_lo_in_both_signs():
+    states = {"hold": np.array([0.0, 0.5]), "g": np.array([3e-3, 2e-3])}
+    waveform = np.array([0.5, -0.5, 0.0, 0.25])
+    assert model_bench.over_lo(states, "g", waveform) == pytest.approx((2e-3 + 2e-3 + 3e-3 + 2.5e-3) / 4)
+
+
+def test_wiring_sums_each_node_and_averages_the_pair():
+    text = "Cw1 ifp vss 1e-15\nCw2 gp ifp 2e-15\nCw3 ifn vss 1.5e-15\nCw4 ifp ifn 0.5e-15\nX1 ifp vss cap_cmim\n"
+    assert model_bench.wiring(text, ["ifp", "ifn"]) == pytest.approx((3.5e-15 + 2e-15) / 2)
+    assert model_bench.wiring(text, ["xp"]) == 0.0
+
+
+def test_the_top_level_gate_wiring_is_read():
+    assert model_bench.gate_wiring() > 0
+    assert model_bench.ngspice_value("20f") == pytest.approx(20e-15)
+    with pytest.raises(RuntimeError):
+        model_bench.ngspice_value("twenty")
+
+
+def test_the_phasor_reads_amplitude_and_sign():
+    time = np.arange(2000) * 10e-12
+    value = -3e-3 * np.sin(2 * math.pi * 100e6 * time)
+    reference = np.sin(2 * math.pi * 100e6 * time)
+    ratio = model_bench.phasor(time, value, 100e6) / model_bench.phasor(time, reference, 100e6)
+    assert ratio == pytest.approx(-3e-3)
+
+
+# parameters and records
+
+def test_parameters_round_trip(tmp_path):
+    parameters = linear(am_curve=(2.5, -1.0, 0.5, -0.2))
+    model.save(parameters, tmp_path / "parameters.json")
+    assert model.load(tmp_path / "parameters.json") == parameters
+
+
+def test_a_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ParameterError):
+        model.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("garble", ["truncated", "missing", "text", "nan", "unknown", "short", "negative"])
+def test_a_garbled_parameter_file_fails(tmp_path, garble):
+    path = tmp_path / "parameters.json"
+    model.save(linear(), path)
+    table = json.loads(path.read_text())
+    if garble == "truncated":
+        path.write_text(path.read_text()[:40])
+    else:
+        if garble == "missing":
+            del table["quad_overdrive_v"]
+        elif garble == "text":
+            table["if_conductance_s"] = "1/450"
+        elif garble == "nan":
+            table["input_transfer"] = float("nan")
+        elif garble == "unknown":
+            table["gain_db"] = 9.0
+        elif garble == "short":
+            table["am_curve"] = [2.5]
+        elif garble == "negative":
+            table["gm_s"] = -12e-3
+        path.write_text(json.dumps(table))
+    with pytest.raises(model.ParameterError):
+        model.load(path)
 
 
 def test_lo_feedthrough_follows_the_if_load_at_the_lo():
@@ -86,54 +276,33 @@ def test_the_comparator_threshold_moves_the_decision():
     assert int(code) == 16
 
 
-def test_parameters_round_trip(tmp_path):
-    parameters = linear(transfer=(1e-6, 12e-3, -2e-4, -0.05))
-    model.save(parameters, tmp_path / "parameters.json")
-    assert model.load(tmp_path / "parameters.json") == parameters
+def test_the_shifted_run_separates_the_third_order_product_from_the_beat():
+    third, beat = 1.2e-4 * np.exp(0.7j), 3.1e-4 * np.exp(-2.1j)
+    turn = np.exp(1j * math.radians(model_bench.SHIFT_DEGREES))
+    found = model_bench.separate(third + beat, third * turn ** 2 + beat / turn)
+    assert found[0] == pytest.approx(third)
+    assert found[1] == pytest.approx(beat)
 
 
-def test_a_missing_parameter_file_fails(tmp_path):
-    with pytest.raises(model.ParameterError):
-        model.load(tmp_path / "absent.json")
+def two_tone_records(third, beat, fundamental=0.1):
+    time = np.arange(20e-9, 40e-9 + 2.5e-12, 5e-12)
+    records = []
+    for shift in (0.0, math.pi / 2):
+        output = (fundamental * np.cos(2 * math.pi * 100e6 * time)
+                  + fundamental * np.cos(2 * math.pi * 150e6 * time + shift)
+                  + third * np.cos(2 * math.pi * 50e6 * time + 2 * shift + 0.4)
+                  + beat * np.cos(2 * math.pi * 50e6 * time - shift - 1.1)
+                  + 0.5 * third * np.cos(2 * math.pi * 200e6 * time - shift))
+        pins = 0.04 * np.sin(2 * math.pi * 2.45e9 * time + shift) + 0.03 * np.sin(2 * math.pi * 2.5e9 * time)
+        records.append({"ifp": (time, 0.9 + output / 2), "ifn": (time, 0.9 - output / 2),
+                        "rfp": (time, pins / 2), "rfn": (time, -pins / 2)})
+    return records
 
 
-@pytest.mark.parametrize("garble", ["truncated", "missing", "text", "nan", "unknown", "short"])
-def test_a_garbled_parameter_file_fails(tmp_path, garble):
-    path = tmp_path / "parameters.json"
-    model.save(linear(), path)
-    table = json.loads(path.read_text())
-    if garble == "truncated":
-        path.write_text(path.read_text()[:40])
-    else:
-        if garble == "missing":
-            del table["efficiency"]
-        elif garble == "text":
-            table["if_conductance_s"] = "1/450"
-        elif garble == "nan":
-            table["input_transfer"] = float("nan")
-        elif garble == "unknown":
-            table["gain_db"] = 9.0
-        elif garble == "short":
-            table["transfer"] = [0.0]
-        path.write_text(json.dumps(table))
-    with pytest.raises(model.ParameterError):
-        model.load(path)
-
-
-def test_wiring_sums_each_node_and_averages_the_pair():
-    text = "Cw1 ifp vss 1e-15\nCw2 gp ifp 2e-15\nCw3 ifn vss 1.5e-15\nCw4 ifp ifn 0.5e-15\nX1 ifp vss cap_cmim\n"
-    assert model_bench.wiring(text, ["ifp", "ifn"]) == pytest.approx((3.5e-15 + 2e-15) / 2)
-    assert model_bench.wiring(text, ["xp"]) == 0.0
-
-
-def test_the_phasor_reads_amplitude_and_sign():
-    time = np.arange(2000) * 10e-12
-    value = -3e-3 * np.sin(2 * math.pi * 100e6 * time)
-    reference = np.sin(2 * math.pi * 100e6 * time)
-    ratio = model_bench.phasor(time, value, 100e6) / model_bench.phasor(time, reference, 100e6)
-    assert ratio == pytest.approx(-3e-3)
-
-
-def test_efficiency_is_not_fitted_to_the_gain():
-    parameters = linear()
-    assert model.gain(replace(parameters, efficiency=0.45)) == pytest.approx(model.gain(parameters) / 2)
+def test_the_tone_products_read_each_product_and_pin():
+    found = model_bench.tone_products(two_tone_records(third=2e-4, beat=5e-4))
+    assert found["im3_low"] == pytest.approx(2e-4, rel=1e-6)
+    assert found["beat_low"] == pytest.approx(5e-4, rel=1e-6)
+    assert found["im3_high"] == pytest.approx(1e-4, rel=1e-6)
+    assert found["pins_v"] == pytest.approx(0.04, rel=1e-6)
+    assert found["pins2_v"] == pytest.approx(0.03, rel=1e-6)

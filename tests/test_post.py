@@ -61,44 +61,87 @@ def test_dac_reach_takes_the_smaller_side_the_other_way(tmp_path):
     assert post.dac(tmp_path)["range_mv"] == pytest.approx(20.0, abs=1e-6)
 
 
+def noise_records(path, held, gate_if, gate_rf, held_gains=(4.0, 4.0), conversion_gain=2.0, temp_c=27.0):
+    """Noise points with known excess over the source and known gains, and a conversion record."""
+    source = 4 * post.BOLTZMANN * (temp_c + 273.15) * post.SOURCE_OHM
+    reference = 4 * post.BOLTZMANN * 290.0 * post.SOURCE_OHM
+    points = [("noise_a", held[0], held_gains[0]), ("noise_b", held[1], held_gains[1]),
+              ("noise_gate_if", gate_if, 1.0), ("noise_gate_rf", gate_rf, 1.0)]
+    for name, excess, gain in points:
+        density = math.sqrt(source + excess * reference)
+        (path / f"{name}.txt").write_text(f" 1e8 {density:.10e} 1e8 {density * gain:.10e}\n")
+    time = np.arange(20e-9, 40e-9 + STEP / 2, STEP)
+    stimulus = 1e-3 * np.sin(2 * np.pi * 2.45e9 * time)
+    output = conversion_gain * 1e-3 * np.cos(2 * np.pi * 100e6 * time)
+    lo = 0.48 * np.sin(2 * np.pi * 2.35e9 * time)
+    write(path / "noise_conv.txt", [0.9 + output / 2, 0.9 - output / 2, stimulus / 2, -stimulus / 2,
+                                    0.8 + lo / 2, 0.8 - lo / 2], time)
+
+
 def test_noise_figure_of_a_noiseless_amplifier_is_zero_db(tmp_path):
-    source = 4 * post.BOLTZMANN * 300.15 * post.SOURCE_OHM
-    for state in ("a", "b"):
-        (tmp_path / f"noise_{state}.txt").write_text(f" 1e8 {math.sqrt(source):.10e} 1e8 1e-8\n")
+    noise_records(tmp_path, held=(0.0, 0.0), gate_if=0.0, gate_rf=0.0)
     assert post.noise(tmp_path, 27.0)["nf_dsb_db"] == pytest.approx(0, abs=1e-6)
 
 
-def test_noise_figure_scales_the_held_excess_for_commutation(tmp_path):
-    source = 4 * post.BOLTZMANN * 300.15 * post.SOURCE_OHM
-    reference = 4 * post.BOLTZMANN * 290.0 * post.SOURCE_OHM
-    for state, excess in (("a", 1.0), ("b", 3.0)):
-        density = math.sqrt(source + excess * reference)
-        (tmp_path / f"noise_{state}.txt").write_text(f" 1e8 {density:.10e} 1e8 1e-8\n")
+@pytest.mark.parametrize("held_gains", [(3.0, 5.0), (5.0, 3.0)])
+def test_noise_figure_scales_the_held_excess_by_the_measured_gains(tmp_path, held_gains):
+    noise_records(tmp_path, held=(1.0, 3.0), gate_if=0.5, gate_rf=0.1, held_gains=held_gains)
     found = post.noise(tmp_path, 27.0)
+    # scale = 4^2 / (2 * 2^2) = 2, with the gate noise moved from the IF to the RF
+    assert found["held_scale"] == pytest.approx(2.0, rel=1e-4)
     assert found["nf_held_db"] == pytest.approx(10 * math.log10(3.0), abs=1e-6)
-    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + 2.0 * math.pi ** 2 / 8), abs=1e-6)
+    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + 1.5 * 2.0 + 0.1), abs=1e-3)
+    assert found["conv_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-3)
+    assert found["lo_gates_mv"] == pytest.approx(480.0, rel=1e-3)
 
 
-def compress_records(path, small_gain, large_gain, pin_amp):
+def test_an_ideal_commutator_gives_pi_squared_over_eight(tmp_path):
+    noise_records(tmp_path, held=(2.0, 2.0), gate_if=0.0, gate_rf=0.0, held_gains=(math.pi, math.pi))
+    found = post.noise(tmp_path, 27.0)
+    assert found["held_scale"] == pytest.approx(math.pi ** 2 / 8, rel=1e-4)
+
+
+def test_noise_fails_without_the_gate_noise_at_the_rf(tmp_path):
+    noise_records(tmp_path, held=(1.0, 3.0), gate_if=0.5, gate_rf=0.1)
+    (tmp_path / "noise_gate_rf.txt").unlink()
+    with pytest.raises(measure.MeasurementError):
+        post.noise(tmp_path, 27.0)
+
+
+def compress_records(path, small_gain, large_gain, pin_amp, large_300_gain=None):
     time = np.arange(20e-9, 40e-9 + STEP / 2, STEP)
-    for name, amplitude, gain in (("small", 5e-3, small_gain), ("large", pin_amp, large_gain)):
+    runs = [("small", 5e-3, small_gain), ("large", pin_amp, large_gain),
+            ("large_300", 3 * pin_amp, large_gain if large_300_gain is None else large_300_gain)]
+    for name, amplitude, gain in runs:
         stimulus = amplitude * np.sin(2 * np.pi * 2.45e9 * time)
         output = gain * amplitude * np.cos(2 * np.pi * 100e6 * time)
         write(path / f"{name}.txt", [0.9 + output / 2, 0.9 - output / 2, stimulus / 2, -stimulus / 2], time)
 
 
-def test_compress_reports_the_change_and_the_pin_amplitude(tmp_path):
-    compress_records(tmp_path, small_gain=3.0, large_gain=2.7, pin_amp=0.1)
+def test_compress_reports_the_signed_changes_and_the_pin_amplitudes(tmp_path):
+    compress_records(tmp_path, small_gain=3.0, large_gain=2.7, pin_amp=0.1, large_300_gain=2.0)
     found = post.compress(tmp_path)
     assert found["gain_change_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=1e-3)
+    assert found["gain_change_100_db"] == pytest.approx(20 * math.log10(2.7 / 3.0), abs=1e-3)
+    assert found["gain_change_300_db"] == pytest.approx(20 * math.log10(2.0 / 3.0), abs=1e-3)
     assert found["pin_large_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert found["pin_large_300_mv"] == pytest.approx(300.0, rel=1e-3)
 
 
-def test_compress_change_is_a_magnitude_in_both_orders(tmp_path):
-    compress_records(tmp_path, small_gain=2.7, large_gain=3.0, pin_amp=0.05)
+def test_compress_keeps_the_sign_of_an_expansion_and_a_magnitude_for_the_row(tmp_path):
+    compress_records(tmp_path, small_gain=2.7, large_gain=3.0, pin_amp=0.05, large_300_gain=2.5)
     found = post.compress(tmp_path)
     assert found["gain_change_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=1e-3)
+    assert found["gain_change_100_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=1e-3)
+    assert found["gain_change_300_db"] == pytest.approx(20 * math.log10(2.5 / 2.7), abs=1e-3)
     assert found["pin_large_mv"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_compress_fails_without_the_300_mv_record(tmp_path):
+    compress_records(tmp_path, small_gain=3.0, large_gain=2.7, pin_amp=0.1)
+    (tmp_path / "large_300.txt").unlink()
+    with pytest.raises(measure.MeasurementError):
+        post.compress(tmp_path)
 
 
 def headroom_record(path, low_xp, low_xn):
