@@ -12,7 +12,7 @@ CORE_NETLIST := build/extracted/sutmix_core_merged.spice
 include rtl/Makefile.inc
 include flow/Makefile.inc
 
-.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 review-r2 crossings mc model code-sweep clean
+.PHONY: all venv gmid typ trim blocks cputime test pytest signoff netlists review review-r1 review-r2 crossings mc model linearity code-sweep clean
 
 all: venv rtl netlists
 
@@ -54,6 +54,10 @@ crossings: all $(CORE_NETLIST)
 
 model: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.model_records
+
+# outside CI: about 12 CPU minutes a run at tt, 21 runs
+linearity: all $(CORE_NETLIST)
+	$(PYTHON) -m sutmix.linearity --jobs 2
 
 code-sweep: all $(CORE_NETLIST)
 	$(PYTHON) -m sutmix.code_sweep

@@ -12,6 +12,7 @@ import numpy as np
 from sutmix import measure, model, model_bench, ngspice, post
 
 OUT = ngspice.ROOT / "build" / "linearity"
+MODEL_OUT = ngspice.ROOT / "build" / "model"
 CORNERS = ["tt_1v20_27c", "ss_1v08_m40c", "ff_1v32_105c"]
 TONE_V = (10e-3, 20e-3, 40e-3)
 # the 5 mV reference and three points about the 1 dB point, which compress puts near 300 mV
@@ -69,6 +70,7 @@ def read(corner, name):
             "pins2_v": measure.tone(time, pins, post.RF_HZ + SPACING_HZ),
             "fundamental": (at(post.IF_HZ) + at(post.IF_HZ + SPACING_HZ)) / 2,
             "im3": (at(post.IF_HZ - SPACING_HZ) + at(post.IF_HZ + 2 * SPACING_HZ)) / 2,
+            "im3_low": at(post.IF_HZ - SPACING_HZ), "im3_high": at(post.IF_HZ + 2 * SPACING_HZ),
             "single": at(post.IF_HZ)}
 
 
@@ -99,7 +101,8 @@ def report(corner):
     lines = [f"{corner}: IM3 slope {slope:.2f} over {', '.join(f'{value * 1e3:.1f}' for value in pins)} mV a tone"]
     for level, found in zip(pins, two):
         lines.append(f"  {level * 1e3:.1f} mV a tone: fundamental {found['fundamental'] * 1e3:.3f} mV, "
-                     f"IM3 {found['im3'] * 1e6:.2f} uV, intercept {intercept_dbm(level, found['fundamental'], found['im3']):.2f} dBm")
+                     f"IM3 {found['im3_low'] * 1e6:.2f} uV at 90 MHz and {found['im3_high'] * 1e6:.2f} uV at 120 MHz, "
+                     f"intercept {intercept_dbm(level, found['fundamental'], found['im3']):.2f} dBm")
     iip3 = None
     if abs(slope - 3) <= SLOPE_TOLERANCE:
         iip3 = intercept_dbm(pins[0], two[0]["fundamental"], two[0]["im3"])
@@ -114,7 +117,7 @@ def report(corner):
     lines.append(f"  input P1dB {model.tone_dbm(point):.2f} dBm ({point * 1e3:.0f} mV)" if point else
                  f"  input P1dB past {single_pins[-1] * 1e3:.0f} mV")
 
-    parameters_path = ngspice.ROOT / "build" / "model" / corner / "parameters.json"
+    parameters_path = MODEL_OUT / corner / "parameters.json"
     try:
         parameters = model.load(parameters_path)
     except model.ParameterError as error:
@@ -149,7 +152,7 @@ def main():
     for corner in arguments.corners:
         try:
             print("\n".join(report(corner)))
-        except (measure.MeasurementError, ValueError) as error:
+        except (OSError, measure.MeasurementError, ValueError) as error:
             print(f"{corner}: {error}")
             failed = True
     if failed:

@@ -195,9 +195,9 @@ def am_sweep(header, netlist, folder, pins_per_volt):
 def two_tones(header, netlist, folder, amplitudes):
     """IF amplitudes of the whole mixer at the fundamentals and third-order products, tones 50 MHz apart.
 
-    The lower product falls at 50 MHz, where the tones' second-order beat falls too. A second run with the
-    first tone a quarter period later turns the third-order product by half a turn and the beat by minus a
-    quarter, which separates the two.
+    The lower product falls at 50 MHz with the tones' second-order beat, and the upper one at 200 MHz with
+    the second harmonic of the first tone's IF. A second run with the first tone a quarter period later
+    turns each third-order product and each of these by different angles, which separates them.
     """
     vectors = "v(ifp) v(ifn) v(rfp) v(rfn)"
     control = [f"save {vectors}", TRAN, f"linearize {vectors}", f"wrdata tones.txt {vectors}",
@@ -214,29 +214,33 @@ def two_tones(header, netlist, folder, amplitudes):
 def tone_products(records):
     """Pin amplitudes, fundamentals and products of the plain and the shifted two-tone records."""
     found = {}
-    low = []
+    low, high = [], []
     for index, record in enumerate(records):
         time, output = post.whole(*post.differential(record, "ifp", "ifn"))
         _, pins = post.whole(*post.differential(record, "rfp", "rfn"))
         low.append(phasor(time, output, post.IF_HZ - IM3_SPACING_HZ))
+        high.append(phasor(time, output, post.IF_HZ + 2 * IM3_SPACING_HZ))
         if index == 0:
             found = {"pins_v": measure.tone(time, pins, post.RF_HZ),
                      "pins2_v": measure.tone(time, pins, post.RF_HZ + IM3_SPACING_HZ)}
-            for name, offset in (("fundamental", 0), ("fundamental_high", 1), ("im3_high", 2)):
+            for name, offset in (("fundamental", 0), ("fundamental_high", 1)):
                 found[name] = measure.tone(time, output, post.IF_HZ + offset * IM3_SPACING_HZ)
+    # 2 f1 - f2 and 2 (f1 - LO) turn by twice the shift, f2 - f1 and 2 f2 - f1 by minus the shift
     third, beat = separate(*low)
-    found["im3_low"], found["beat_low"], found["at_50_mhz"] = abs(third), abs(beat), abs(low[0])
+    harmonic, upper = separate(*high)
+    found |= {"im3_low": abs(third), "beat_low": abs(beat), "at_50_mhz": abs(low[0]),
+              "im3_high": abs(upper), "harmonic_high": abs(harmonic), "at_200_mhz": abs(high[0])}
     return found
 
 
 def separate(plain, shifted, shift_degrees=SHIFT_DEGREES):
-    """Third-order product and second-order beat at the lower product, from the plain and the shifted run.
+    """The parts of one product that turn by twice the first tone's shift and by minus the shift.
 
-    With the first tone shifted by theta, shifted = third exp(2j theta) + beat exp(-j theta).
+    With the first tone shifted by theta, shifted = double exp(2j theta) + single exp(-j theta).
     """
     turn = np.exp(1j * math.radians(shift_degrees))
-    third = (shifted - plain / turn) / (turn ** 2 - 1 / turn)
-    return third, plain - third
+    double = (shifted - plain / turn) / (turn ** 2 - 1 / turn)
+    return double, plain - double
 
 
 # whole mixer
@@ -344,8 +348,8 @@ def im3_figures(parameters, tones):
                          ("fundamental", 0.0), ("fundamental_high", IM3_SPACING_HZ)):
         found[f"model_{name}_uv"] = model.if_output(parameters, pins, offset) * 1e6
         found[f"{name}_uv"] = tones[name] * 1e6
-    found["beat_low_uv"] = tones["beat_low"] * 1e6
-    found["at_50_mhz_uv"] = tones["at_50_mhz"] * 1e6
+    for name in ("beat_low", "at_50_mhz", "harmonic_high", "at_200_mhz"):
+        found[f"{name}_uv"] = tones[name] * 1e6
     found["im3_low_error_db"] = 20 * math.log10(found["model_im3_low_uv"] / found["im3_low_uv"])
     found["im3_high_error_db"] = 20 * math.log10(found["model_im3_high_uv"] / found["im3_high_uv"])
     found["im3_error_db"] = max(abs(found["im3_low_error_db"]), abs(found["im3_high_error_db"]))
@@ -370,6 +374,8 @@ def figures(parameters, whole, extra):
         found[f"model_gain_change_{name}_db"] = predicted[-1]
         found[f"gain_change_{name}_db"] = measured[-1]
     found["compression_error_pct"] = compression_error_pct(predicted, measured)
+    found |= {"compress_gain_small_db": whole["gain_small_db"], "compress_pin_100_mv": whole["pin_large_mv"],
+              "compress_pin_300_mv": whole["pin_large_300_mv"]}
     if "tones" in whole:
         found |= im3_figures(parameters, whole["tones"])
     found["nf_dsb_db"] = parameters.nf_dsb_db

@@ -19,6 +19,8 @@ SEEDS = 1000
 RNG_SEED = 7
 CURRENT_SEEDS = 40
 TONE_LEVELS_DBM = np.arange(-40.0, 1.0, 2.0)
+LINEARITY = ngspice.ROOT / "build" / "linearity"
+JOBS = 2
 
 
 def fit(corner, core):
@@ -37,48 +39,59 @@ def two_tone_sweep(parameters):
     rows = []
     for level in TONE_LEVELS_DBM:
         pins = math.sqrt(2 * model.SOURCE_OHM * 1e-3 * 10 ** (level / 10))
-        if parameters.input_transfer * 2 * pins > parameters.transfer_span_v:
+        if 2 * pins > parameters.am_span_v:
             break
         found = model.two_tone(parameters, pins)
-        rows.append((level, model.tone_dbm(found["fundamental"]), model.tone_dbm(found["im3"])))
+        fundamental = (found["fundamental"] + found["fundamental_high"]) / 2
+        im3 = (found["im3_low"] + found["im3_high"]) / 2
+        rows.append((level, model.tone_dbm(fundamental), model.tone_dbm(im3)))
     return np.array(rows)
 
 
 def compression_sweep(parameters):
-    """Gain change against input amplitude, up to the 1 dB point or the fitted span, whichever comes first."""
-    largest = parameters.transfer_span_v / parameters.input_transfer
-    amplitudes = np.geomspace(5e-3, largest * 0.999, 60)
+    """Gain change against input amplitude over the fitted span, and the 1 dB point where it lies inside."""
+    amplitudes = np.geomspace(model.SMALL_V, parameters.am_span_v, 60)
     changes = np.array([model.compression_db(parameters, amplitude) for amplitude in amplitudes])
-    below = np.flatnonzero(changes <= -1)
-    point = None
-    if len(below):
-        index = below[0]
-        point = float(np.interp(-1, changes[index - 1:index + 1][::-1], amplitudes[index - 1:index + 1][::-1]))
-    return amplitudes, changes, point
+    return amplitudes, changes, model.input_p1db_v(parameters)
+
+
+def linearity_points(corner):
+    """The transistors' one-tone gains and two-tone levels that make linearity has finished at this corner."""
+    from sutmix import linearity
+
+    single, double = [], []
+    for name, level in [(f"one_{round(value * 1e3)}mv", value) for value in linearity.ONE_TONE_V]:
+        if (LINEARITY / corner / name / "tones.txt").exists():
+            found = linearity.read(corner, name)
+            single.append((found["pins_v"], 20 * math.log10(found["single"] / found["pins_v"])))
+    for name in [f"two_{round(value * 1e3)}mv" for value in linearity.TONE_V]:
+        if (LINEARITY / corner / name / "tones.txt").exists():
+            found = linearity.read(corner, name)
+            pins = (found["pins_v"] + found["pins2_v"]) / 2
+            double.append((model.tone_dbm(pins), model.tone_dbm(found["fundamental"]), model.tone_dbm(found["im3"])))
+    return np.array(single).reshape(-1, 2), np.array(double).reshape(-1, 3)
 
 
 def quad_source_mismatch(corner, seeds):
-    """DC current difference between the quad's two sources on mismatch seeds, from the schematic core."""
-    deck = ngspice.ROOT / "bench" / "model_gm.sp"
-    probes = {name: f"@n.xcore.{block}.{name}.nsg13_{kind}[ids]" for block, name, kind in
+    """DC current difference between the quad's two sources on mismatch seeds, from the schematic blocks."""
+    deck = ngspice.ROOT / "bench" / "model_quad.sp"
+    probes = {name: f"@n.{block}.{name}.nsg13_{kind}[ids]" for block, name, kind in
               (("xgm", "xmp", "lv_nmos"), ("xgm", "xmn", "lv_nmos"), ("xload", "xbp", "lv_pmos"),
                ("xload", "xbn", "lv_pmos"))}
     lets = "\n".join(f"let {name} = {probe}" for name, probe in probes.items())
-    title, _, body = deck.read_text().partition("\n")
-    body = body.replace(".end\n", f".control\nop\n{lets}\nprint {' '.join(probes)}\n.endc\n.end\n")
-    text = f"{title}\n.include {ngspice.SCHEMATIC_CORE}\n{body}"
+    body = deck.read_text().replace(".end\n", f".control\nop\n{lets}\nprint {' '.join(probes)}\n.endc\n.end\n")
     template = OUT / "mismatch" / "quad_source.sp"
     template.parent.mkdir(parents=True, exist_ok=True)
-    template.write_text(text)
+    template.write_text(body)
 
     def one(seed):
         folder = OUT / "mismatch" / f"{corner}_{seed:03d}"
-        printed = ngspice.figures(ngspice.bench(template, ngspice.corners()[corner], ngspice.leaves(), folder, seed=seed,
-                                                params={"hold": 0, "if_p": 0.88, "if_n": 0.88}))
+        printed = ngspice.figures(ngspice.bench(template, ngspice.corners()[corner], ngspice.leaves(), folder,
+                                                seed=seed))
         # the bleed's PMOS current is negative in ngspice's sign
         return (printed["xmp"] + printed["xbp"]) - (printed["xmn"] + printed["xbn"])
 
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         return np.array(list(pool.map(one, range(1, seeds + 1))))
 
 
@@ -93,32 +106,24 @@ def trim_statistics(figures, rng):
 
 # plots
 
-def plot_two_tone(records, parameters):
+def plot_two_tone(records, points):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (spectrum, levels) = plt.subplots(1, 2, figsize=(9, 3.4))
-    typical = parameters["tt_1v20_27c"]
-    pins = math.sqrt(2 * model.SOURCE_OHM * 1e-3 * 10 ** (-20 / 10))
-    time, output = model.if_record(typical, [(model.RF_HZ, pins), (model.RF_HZ + model.TONE_SPACING_HZ, pins)])
-    amplitude = 2 * np.abs(np.fft.rfft(output)) / len(output)
-    frequency = np.fft.rfftfreq(len(output), time[1] - time[0])
-    shown = (frequency >= 60e6) & (frequency <= 150e6)
-    spectrum.vlines(frequency[shown] / 1e6, -140, [model.tone_dbm(max(value, 1e-12)) for value in amplitude[shown]])
-    spectrum.set_ylim(-140, 0)
-    spectrum.set_xlabel("IF frequency (MHz)")
-    spectrum.set_ylabel("dBm in 100 ohm")
-    spectrum.set_title("model, tt_1v20_27c, two tones of -20 dBm", fontsize=9)
+    figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner, rows in records.items():
-        line = levels.plot(rows[:, 0], rows[:, 1], label=f"{corner} fundamental")[0]
-        levels.plot(rows[:, 0], rows[:, 2], "--", color=line.get_color(), label=f"{corner} IM3")
-    levels.set_xlabel("input per tone (dBm, 100 ohm)")
-    levels.set_ylabel("output per tone (dBm)")
-    levels.set_title("model, fundamental and IM3", fontsize=9)
-    levels.legend(fontsize=6)
-    for axis in (spectrum, levels):
-        axis.grid(alpha=0.3)
+        line = axis.plot(rows[:, 0], rows[:, 1], label=f"{corner} model")[0]
+        axis.plot(rows[:, 0], rows[:, 2], "--", color=line.get_color())
+        measured = points[corner]
+        if len(measured):
+            axis.plot(measured[:, 0], measured[:, 1], "o", color=line.get_color(), label=f"{corner} transistors")
+            axis.plot(measured[:, 0], measured[:, 2], "s", color=line.get_color(), fillstyle="none")
+    axis.set_xlabel("input per tone (dBm, 100 ohm)")
+    axis.set_ylabel("output per tone (dBm)")
+    axis.set_title("fundamental (solid, dots) and IM3 (dashed, squares), tones 10 MHz apart", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(DOC / "model_two_tone.png", dpi=80)
 
@@ -131,7 +136,7 @@ def plot_gain_against_if(parameters, benches):
     frequency = np.linspace(20e6, 600e6, 120)
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner, values in parameters.items():
-        terms = 2 / math.pi * model.gm(values) * values.input_transfer * values.efficiency
+        terms = 2 / math.pi * values.gm_s * values.input_transfer * model.efficiency(values)
         curve = 20 * np.log10(terms * np.abs(model.if_impedance(values, frequency)))
         line = axis.plot(frequency / 1e6, curve, label=f"{corner} model")[0]
         found = benches[corner]
@@ -146,7 +151,7 @@ def plot_gain_against_if(parameters, benches):
     figure.savefig(DOC / "gain_vs_if.png", dpi=80)
 
 
-def plot_gain_against_amplitude(sweeps, parameters, benches):
+def plot_gain_against_amplitude(sweeps, parameters, benches, points):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -156,11 +161,17 @@ def plot_gain_against_amplitude(sweeps, parameters, benches):
         small = model.gain_db(parameters[corner])
         line = axis.semilogx(amplitudes * 1e3, small + changes, label=f"{corner} model")[0]
         found = benches[corner]
-        axis.semilogx([5, 100], [found["gain_db"], found["gain_db"] + found["gain_change_db"]], "o",
-                      color=line.get_color(), label=f"{corner} transistors")
+        axis.semilogx([model.SMALL_V * 1e3, found["compress_pin_100_mv"], found["compress_pin_300_mv"]],
+                      [found["compress_gain_small_db"] + change for change in
+                       (0.0, found["gain_change_100_db"], found["gain_change_300_db"])], "o", color=line.get_color(),
+                      label=f"{corner} compress")
+        single = points[corner]
+        if len(single):
+            axis.semilogx(single[:, 0] * 1e3, single[:, 1], "s", color=line.get_color(), fillstyle="none",
+                          label=f"{corner} linearity")
     axis.set_xlabel("RF input (mV peak differential at the pins)")
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("gain against input amplitude", fontsize=9)
+    axis.set_title("gain against input amplitude, model beside the extracted core", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6)
     figure.tight_layout()
@@ -173,7 +184,7 @@ def main():
     arguments = parser.parse_args()
     core = ngspice.core_netlist(arguments.schematic)
     print(f"model: core from {core}")
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         benches = dict(zip(CORNERS, pool.map(lambda corner: fit(corner, core), CORNERS)))
     try:
         parameters = {corner: model.load(OUT / corner / "parameters.json") for corner in CORNERS}
@@ -182,22 +193,25 @@ def main():
         raise SystemExit(f"model: {error}")
 
     print("| Corner | Model gain | Transistors | Error | IIP3 | Gain change at 100 mV, model / transistors | "
-          "Input 1 dB point |")
-    print("|---|---|---|---|---|---|---|")
-    records, sweeps = {}, {}
+          "At 300 mV | Input 1 dB point |")
+    print("|---|---|---|---|---|---|---|---|")
+    records, sweeps, singles, doubles = {}, {}, {}, {}
     for corner in CORNERS:
         values, found = parameters[corner], benches[corner]
         records[corner] = two_tone_sweep(values)
         sweeps[corner] = compression_sweep(values)
+        singles[corner], doubles[corner] = linearity_points(corner)
         np.savetxt(OUT / corner / "two_tone.csv", records[corner], delimiter=",", fmt="%.4f",
                    header="input_dbm,fundamental_dbm,im3_dbm")
         amplitudes, changes, point = sweeps[corner]
         np.savetxt(OUT / corner / "compression.csv", np.column_stack([amplitudes * 1e3, changes]), delimiter=",",
                    fmt="%.5g", header="input_mv,gain_change_db")
-        reached = f"{point * 1e3:.0f} mV" if point else f"past {amplitudes[-1] * 1e3:.0f} mV (fitted span)"
+        reached = (f"{point * 1e3:.0f} mV ({model.tone_dbm(point):.1f} dBm)" if point else
+                   f"past {amplitudes[-1] * 1e3:.0f} mV (fitted span)")
         print(f"| {corner} | {found['model_gain_db']:.2f} dB | {found['gain_db']:.2f} dB | "
               f"{found['gain_error_db']:.3f} dB | {found['iip3_dbm']:.1f} dBm | "
-              f"{found['model_gain_change_db']:+.3f} / {found['gain_change_db']:+.3f} dB | {reached} |")
+              f"{found['model_gain_change_100_db']:+.3f} / {found['gain_change_100_db']:+.3f} dB | "
+              f"{found['model_gain_change_300_db']:+.3f} / {found['gain_change_300_db']:+.3f} dB | {reached} |")
 
     rng = np.random.default_rng(RNG_SEED)
     code, residual = trim_statistics(mismatch, rng)
@@ -218,9 +232,9 @@ def main():
           f"{model.lo_feedthrough_v(typical, np.max(np.abs(difference))) * 1e3:.2f} mV")
     np.savetxt(OUT / "quad_source_mismatch.csv", difference * 1e6, fmt="%.4f", header="difference_ua")
 
-    plot_two_tone(records, parameters)
+    plot_two_tone(records, doubles)
     plot_gain_against_if(parameters, benches)
-    plot_gain_against_amplitude(sweeps, parameters, benches)
+    plot_gain_against_amplitude(sweeps, parameters, benches, singles)
     print(f"plots: doc/model_two_tone.png doc/gain_vs_if.png doc/gain_vs_amplitude.png; records in {OUT}")
 
 

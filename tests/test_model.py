@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from sutmix import model, model_bench
+from sutmix import linearity, model, model_bench
 
 
 def linear(**changes):
@@ -284,7 +284,7 @@ def test_the_shifted_run_separates_the_third_order_product_from_the_beat():
     assert found[1] == pytest.approx(beat)
 
 
-def two_tone_records(third, beat, fundamental=0.1):
+def two_tone_records(third, beat, upper, harmonic, fundamental=0.1):
     time = np.arange(20e-9, 40e-9 + 2.5e-12, 5e-12)
     records = []
     for shift in (0.0, math.pi / 2):
@@ -292,7 +292,8 @@ def two_tone_records(third, beat, fundamental=0.1):
                   + fundamental * np.cos(2 * math.pi * 150e6 * time + shift)
                   + third * np.cos(2 * math.pi * 50e6 * time + 2 * shift + 0.4)
                   + beat * np.cos(2 * math.pi * 50e6 * time - shift - 1.1)
-                  + 0.5 * third * np.cos(2 * math.pi * 200e6 * time - shift))
+                  + upper * np.cos(2 * math.pi * 200e6 * time - shift + 2.0)
+                  + harmonic * np.cos(2 * math.pi * 200e6 * time + 2 * shift - 0.3))
         pins = 0.04 * np.sin(2 * math.pi * 2.45e9 * time + shift) + 0.03 * np.sin(2 * math.pi * 2.5e9 * time)
         records.append({"ifp": (time, 0.9 + output / 2), "ifn": (time, 0.9 - output / 2),
                         "rfp": (time, pins / 2), "rfn": (time, -pins / 2)})
@@ -300,9 +301,101 @@ def two_tone_records(third, beat, fundamental=0.1):
 
 
 def test_the_tone_products_read_each_product_and_pin():
-    found = model_bench.tone_products(two_tone_records(third=2e-4, beat=5e-4))
+    found = model_bench.tone_products(two_tone_records(third=2e-4, beat=5e-4, upper=1e-4, harmonic=3e-4))
     assert found["im3_low"] == pytest.approx(2e-4, rel=1e-6)
     assert found["beat_low"] == pytest.approx(5e-4, rel=1e-6)
     assert found["im3_high"] == pytest.approx(1e-4, rel=1e-6)
+    assert found["harmonic_high"] == pytest.approx(3e-4, rel=1e-6)
+    assert found["fundamental"] == pytest.approx(0.1, rel=1e-6)
     assert found["pins_v"] == pytest.approx(0.04, rel=1e-6)
     assert found["pins2_v"] == pytest.approx(0.03, rel=1e-6)
+
+
+def test_the_tone_products_do_not_swap_the_third_order_product_and_its_neighbour():
+    found = model_bench.tone_products(two_tone_records(third=0.0, beat=5e-4, upper=0.0, harmonic=3e-4))
+    assert found["im3_low"] < 1e-9
+    assert found["im3_high"] < 1e-9
+
+
+def test_the_tone_products_fail_on_a_short_record():
+    records = two_tone_records(third=2e-4, beat=5e-4, upper=1e-4, harmonic=3e-4)
+    for record in records:
+        for name in record:
+            time, value = record[name]
+            record[name] = (time[:100], value[:100])
+    with pytest.raises(ValueError):
+        model_bench.tone_products(records)
+
+
+# linearity record
+
+def linearity_record(folder, tones, im3_low=0.0, im3_high=0.0, step=20e-12):
+    """A settled window of the whole mixer: (pin amplitude, IF amplitude) per tone, 10 MHz apart."""
+    time = np.arange(round((linearity.SETTLE_S + linearity.WINDOW_S) / step) + 1) * step
+    time = time[time >= linearity.SETTLE_S - step / 2]
+    pins = sum(amplitude * np.sin(2 * math.pi * (2.45e9 + index * 10e6) * time)
+               for index, (amplitude, _) in enumerate(tones))
+    output = sum(level * np.cos(2 * math.pi * (100e6 + index * 10e6) * time) for index, (_, level) in enumerate(tones))
+    output = output + im3_low * np.cos(2 * math.pi * 90e6 * time) + im3_high * np.cos(2 * math.pi * 120e6 * time)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = np.column_stack([time, 0.9 + output / 2, time, 0.9 - output / 2, time, pins / 2, time, -pins / 2])
+    np.savetxt(folder / "tones.txt", table)
+
+
+def cubic_corner(root, corner, intercept_v, compression_v, gain=2.8, order=3):
+    for level in linearity.TONE_V:
+        im3 = gain * level ** order / intercept_v ** (order - 1)
+        linearity_record(root / corner / f"two_{round(level * 1e3)}mv", [(level, gain * level)] * 2, im3, im3)
+    for level in linearity.ONE_TONE_V:
+        linearity_record(root / corner / f"one_{round(level * 1e3)}mv",
+                         [(level, gain * level * (1 - (level / compression_v) ** 2))])
+
+
+def test_the_im3_slope_of_a_cubic_is_three_and_a_swapped_one_is_not():
+    pins = np.array([10e-3, 20e-3, 40e-3])
+    assert linearity.im3_slope(pins, 5.0 * pins ** 3) == pytest.approx(3.0)
+    assert linearity.im3_slope(pins, 5.0 * pins ** -3) == pytest.approx(-3.0)
+
+
+def test_the_intercept_of_a_cubic_is_its_known_level():
+    gain, intercept = 2.8, 0.9
+    level = 0.01
+    found = linearity.intercept_dbm(level, gain * level, gain * level ** 3 / intercept ** 2)
+    assert found == pytest.approx(model.tone_dbm(intercept), abs=1e-9)
+
+
+def test_the_one_db_point_is_interpolated_on_a_log_scale():
+    pins = np.array([5e-3, 200e-3, 300e-3, 400e-3])
+    assert linearity.p1db_v(pins, [9.0, 8.5, 7.0, 5.0]) == pytest.approx(10 ** (math.log10(0.2) + 0.5 / 1.5 *
+                                                                                   math.log10(1.5)))
+    assert linearity.p1db_v(pins, [9.0, 9.2, 9.5, 9.9]) is None
+
+
+def test_the_linearity_report_reads_iip3_and_p1db(tmp_path, monkeypatch):
+    monkeypatch.setattr(linearity, "OUT", tmp_path / "linearity")
+    monkeypatch.setattr(linearity, "MODEL_OUT", tmp_path / "model")
+    cubic_corner(tmp_path / "linearity", "tt_1v20_27c", intercept_v=0.9, compression_v=0.6)
+    lines = linearity.report("tt_1v20_27c")
+    assert "IM3 slope 3.00" in lines[0]
+    assert f"IIP3 {model.tone_dbm(0.9):.2f} dBm" in "\n".join(lines)
+    expected = linearity.p1db_v(np.array(linearity.ONE_TONE_V), [20 * math.log10(1 - (level / 0.6) ** 2)
+                                                                 for level in linearity.ONE_TONE_V])
+    assert f"input P1dB {model.tone_dbm(expected):.2f} dBm" in "\n".join(lines)
+    assert "model:" in lines[-1]
+
+
+def test_the_linearity_report_reads_no_iip3_off_the_cubic_slope(tmp_path, monkeypatch):
+    monkeypatch.setattr(linearity, "OUT", tmp_path / "linearity")
+    monkeypatch.setattr(linearity, "MODEL_OUT", tmp_path / "model")
+    cubic_corner(tmp_path / "linearity", "tt_1v20_27c", intercept_v=0.9, compression_v=0.6, order=2)
+    lines = linearity.report("tt_1v20_27c")
+    assert "IM3 slope 2.00" in lines[0]
+    assert "no IIP3" in "\n".join(lines)
+
+
+def test_a_garbled_linearity_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(linearity, "OUT", tmp_path / "linearity")
+    cubic_corner(tmp_path / "linearity", "tt_1v20_27c", intercept_v=0.9, compression_v=0.6)
+    (tmp_path / "linearity" / "tt_1v20_27c" / "two_20mv" / "tones.txt").write_text("0 0.9 0 0.9\nnan\n")
+    with pytest.raises(ValueError):
+        linearity.report("tt_1v20_27c")
