@@ -72,7 +72,7 @@ def linearity_points(corner):
     return np.array(single).reshape(-1, 2), np.array(double).reshape(-1, 3)
 
 
-def quad_source_mismatch(corner, seeds):
+def quad_source_mismatch(corner, seeds, jobs):
     """DC current difference between the quad's two sources on mismatch seeds, from the schematic blocks."""
     deck = ngspice.ROOT / "bench" / "model_quad.sp"
     probes = {name: f"@n.{block}.{name}.nsg13_{kind}[ids]" for block, name, kind in
@@ -91,7 +91,7 @@ def quad_source_mismatch(corner, seeds):
         # the bleed's PMOS current is negative in ngspice's sign
         return (printed["xmp"] + printed["xbp"]) - (printed["xmn"] + printed["xbn"])
 
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         return np.array(list(pool.map(one, range(1, seeds + 1))))
 
 
@@ -181,11 +181,19 @@ def plot_gain_against_amplitude(sweeps, parameters, benches, points):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--schematic", action="store_true", help="the schematic core even where it is drawn")
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=[1, 2])
+    parser.add_argument("--read", action="store_true", help="the last benches' figures, for new linearity points")
     arguments = parser.parse_args()
-    core = ngspice.core_netlist(arguments.schematic)
-    print(f"model: core from {core}")
-    with ThreadPoolExecutor(JOBS) as pool:
-        benches = dict(zip(CORNERS, pool.map(lambda corner: fit(corner, core), CORNERS)))
+    if arguments.read:
+        try:
+            benches = {corner: ngspice.figures((OUT / corner / "bench.log").read_text()) for corner in CORNERS}
+        except OSError as error:
+            raise SystemExit(f"model: {error}")
+    else:
+        core = ngspice.core_netlist(arguments.schematic)
+        print(f"model: core from {core}")
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            benches = dict(zip(CORNERS, pool.map(lambda corner: fit(corner, core), CORNERS)))
     try:
         parameters = {corner: model.load(OUT / corner / "parameters.json") for corner in CORNERS}
         mismatch = tomllib.loads(MISMATCH.read_text())
@@ -223,7 +231,7 @@ def main():
     np.savetxt(OUT / "trim_residuals.csv", np.column_stack([code, residual]), delimiter=",", fmt="%.5g",
                header="code,residual_mv")
 
-    difference = quad_source_mismatch("tt_1v20_27c", CURRENT_SEEDS)
+    difference = quad_source_mismatch("tt_1v20_27c", CURRENT_SEEDS, arguments.jobs)
     sigma = difference.std(ddof=1)
     typical = parameters["tt_1v20_27c"]
     print(f"quad-source current difference over {CURRENT_SEEDS} seeds (schematic core, tt_1v20_27c): "
