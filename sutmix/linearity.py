@@ -93,29 +93,46 @@ def p1db_v(pins, gains_db):
     return float(10 ** (np.log10(pins[index - 1]) + fraction * (np.log10(pins[index]) - np.log10(pins[index - 1]))))
 
 
+def finished(corner, name):
+    return (OUT / corner / name / "cpu.txt").exists()
+
+
 def report(corner):
-    two = [read(corner, f"two_{round(level * 1e3)}mv") for level in TONE_V]
-    one = [read(corner, f"one_{round(level * 1e3)}mv") for level in ONE_TONE_V]
-    pins = np.array([(found["pins_v"] + found["pins2_v"]) / 2 for found in two])
-    slope = im3_slope(pins, [found["im3"] for found in two])
-    lines = [f"{corner}: IM3 slope {slope:.2f} over {', '.join(f'{value * 1e3:.1f}' for value in pins)} mV a tone"]
-    for level, found in zip(pins, two):
-        lines.append(f"  {level * 1e3:.1f} mV a tone: fundamental {found['fundamental'] * 1e3:.3f} mV, "
-                     f"IM3 {found['im3_low'] * 1e6:.2f} uV at 90 MHz and {found['im3_high'] * 1e6:.2f} uV at 120 MHz, "
-                     f"intercept {intercept_dbm(level, found['fundamental'], found['im3']):.2f} dBm")
-    iip3 = None
-    if abs(slope - 3) <= SLOPE_TOLERANCE:
-        iip3 = intercept_dbm(pins[0], two[0]["fundamental"], two[0]["im3"])
-        lines.append(f"  IIP3 {iip3:.2f} dBm (from the lowest level)")
-    else:
-        lines.append(f"  no IIP3: the slope is not 3 within {SLOPE_TOLERANCE}")
-    single_pins = np.array([found["pins_v"] for found in one])
-    gains = [20 * math.log10(found["single"] / found["pins_v"]) for found in one]
-    lines.append("  one tone: " + ", ".join(f"{value * 1e3:.1f} mV {gain:+.3f} dB" for value, gain in
-                                            zip(single_pins, gains)))
-    point = p1db_v(single_pins, gains)
-    lines.append(f"  input P1dB {model.tone_dbm(point):.2f} dBm ({point * 1e3:.0f} mV)" if point else
-                 f"  input P1dB past {single_pins[-1] * 1e3:.0f} mV")
+    names = [(f"two_{round(level * 1e3)}mv", level) for level in TONE_V]
+    singles = [(f"one_{round(level * 1e3)}mv", level) for level in ONE_TONE_V]
+    missing = [name for name, _ in names + singles if not finished(corner, name)]
+    lines = [f"{corner}: unfinished runs {', '.join(missing)}"] if missing else []
+    iip3, point = None, None
+
+    two = [read(corner, name) for name, _ in names if finished(corner, name)]
+    if two:
+        pins = np.array([(found["pins_v"] + found["pins2_v"]) / 2 for found in two])
+        for level, found in zip(pins, two):
+            lines.append(f"{corner}: {level * 1e3:.2f} mV a tone: fundamental {found['fundamental'] * 1e3:.3f} mV, "
+                         f"IM3 {found['im3_low'] * 1e6:.3f} uV at 90 MHz and {found['im3_high'] * 1e6:.3f} uV at "
+                         f"120 MHz, intercept {intercept_dbm(level, found['fundamental'], found['im3']):.2f} dBm")
+    if len(two) == len(names):
+        slope = im3_slope(pins, [found["im3"] for found in two])
+        lines.append(f"  IM3 slope {slope:.2f}")
+        if abs(slope - 3) <= SLOPE_TOLERANCE:
+            iip3 = intercept_dbm(pins[0], two[0]["fundamental"], two[0]["im3"])
+            lines.append(f"  IIP3 {iip3:.2f} dBm (from the lowest level)")
+        else:
+            lines.append(f"  no IIP3: the slope is not 3 within {SLOPE_TOLERANCE}")
+
+    one = [read(corner, name) for name, _ in singles if finished(corner, name)]
+    if one and finished(corner, singles[0][0]):
+        single_pins = np.array([found["pins_v"] for found in one])
+        gains = [20 * math.log10(found["single"] / found["pins_v"]) for found in one]
+        lines.append("  one tone: " + ", ".join(f"{value * 1e3:.1f} mV {gain:+.3f} dB" for value, gain in
+                                                zip(single_pins, gains)))
+        point = p1db_v(single_pins, gains)
+        if point:
+            lines.append(f"  input P1dB {model.tone_dbm(point):.2f} dBm ({point * 1e3:.0f} mV)")
+        elif len(one) < len(singles):
+            lines.append("  input P1dB not within the finished runs")
+        else:
+            lines.append(f"  input P1dB past {single_pins[-1] * 1e3:.0f} mV")
 
     parameters_path = MODEL_OUT / corner / "parameters.json"
     try:
@@ -123,6 +140,11 @@ def report(corner):
     except model.ParameterError as error:
         lines.append(f"  model: {error}")
         return lines
+    if two:
+        for level in pins:
+            predicted = model.two_tone(parameters, level, SPACING_HZ)
+            lines.append(f"  model at {level * 1e3:.2f} mV a tone: IM3 {predicted['im3_low'] * 1e6:.3f} uV at 90 MHz "
+                         f"and {predicted['im3_high'] * 1e6:.3f} uV at 120 MHz")
     model_iip3 = model.iip3_dbm(parameters)
     model_point = model.input_p1db_v(parameters)
     text = f"  model ({parameters_path}): IIP3 {model_iip3:.2f} dBm"

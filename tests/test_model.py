@@ -340,6 +340,7 @@ def linearity_record(folder, tones, im3_low=0.0, im3_high=0.0, step=20e-12):
     folder.mkdir(parents=True, exist_ok=True)
     table = np.column_stack([time, 0.9 + output / 2, time, 0.9 - output / 2, time, pins / 2, time, -pins / 2])
     np.savetxt(folder / "tones.txt", table)
+    (folder / "cpu.txt").write_text("700.0\n")
 
 
 def cubic_corner(root, corner, intercept_v, compression_v, gain=2.8, order=3):
@@ -376,7 +377,8 @@ def test_the_linearity_report_reads_iip3_and_p1db(tmp_path, monkeypatch):
     monkeypatch.setattr(linearity, "MODEL_OUT", tmp_path / "model")
     cubic_corner(tmp_path / "linearity", "tt_1v20_27c", intercept_v=0.9, compression_v=0.6)
     lines = linearity.report("tt_1v20_27c")
-    assert "IM3 slope 3.00" in lines[0]
+    assert "IM3 slope 3.00" in "\n".join(lines)
+    assert "unfinished" not in "\n".join(lines)
     assert f"IIP3 {model.tone_dbm(0.9):.2f} dBm" in "\n".join(lines)
     expected = linearity.p1db_v(np.array(linearity.ONE_TONE_V), [20 * math.log10(1 - (level / 0.6) ** 2)
                                                                  for level in linearity.ONE_TONE_V])
@@ -389,7 +391,7 @@ def test_the_linearity_report_reads_no_iip3_off_the_cubic_slope(tmp_path, monkey
     monkeypatch.setattr(linearity, "MODEL_OUT", tmp_path / "model")
     cubic_corner(tmp_path / "linearity", "tt_1v20_27c", intercept_v=0.9, compression_v=0.6, order=2)
     lines = linearity.report("tt_1v20_27c")
-    assert "IM3 slope 2.00" in lines[0]
+    assert "IM3 slope 2.00" in "\n".join(lines)
     assert "no IIP3" in "\n".join(lines)
 
 
@@ -399,3 +401,14 @@ def test_a_garbled_linearity_record_fails(tmp_path, monkeypatch):
     (tmp_path / "linearity" / "tt_1v20_27c" / "two_20mv" / "tones.txt").write_text("0 0.9 0 0.9\nnan\n")
     with pytest.raises(ValueError):
         linearity.report("tt_1v20_27c")
+
+
+def test_the_linearity_report_names_unfinished_runs_and_reads_no_iip3_from_two_levels(tmp_path, monkeypatch):
+    monkeypatch.setattr(linearity, "OUT", tmp_path / "linearity")
+    monkeypatch.setattr(linearity, "MODEL_OUT", tmp_path / "model")
+    cubic_corner(tmp_path / "linearity", "tt_1v20_27c", intercept_v=0.9, compression_v=0.6)
+    (tmp_path / "linearity" / "tt_1v20_27c" / "two_40mv" / "cpu.txt").unlink()
+    text = "\n".join(linearity.report("tt_1v20_27c"))
+    assert "unfinished runs two_40mv" in text
+    assert "IIP3" not in text.replace("model", "")
+    assert "input P1dB" in text
