@@ -165,11 +165,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", nargs="+", default=CORNERS, choices=CORNERS)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--runs", nargs="+", help="only these runs, such as two_10mv")
     parser.add_argument("--read", action="store_true", help="report on the finished runs, simulating nothing")
     arguments = parser.parse_args()
     if not arguments.read:
+        chosen = [run for run in runs(arguments.corners) if not arguments.runs or run[1] in arguments.runs]
         with ThreadPoolExecutor(min(arguments.jobs, 2)) as pool:
-            list(pool.map(lambda run: simulate(*run), runs(arguments.corners)))
+            list(pool.map(lambda run: simulate(*run), chosen))
     failed = False
     for corner in arguments.corners:
         try:
