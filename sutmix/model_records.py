@@ -231,14 +231,16 @@ def main():
     np.savetxt(OUT / "trim_residuals.csv", np.column_stack([code, residual]), delimiter=",", fmt="%.5g",
                header="code,residual_mv")
 
-    difference = quad_source_mismatch("tt_1v20_27c", CURRENT_SEEDS, arguments.jobs)
-    sigma = difference.std(ddof=1)
-    typical = parameters["tt_1v20_27c"]
-    print(f"quad-source current difference over {CURRENT_SEEDS} seeds (schematic core, tt_1v20_27c): "
-          f"mean {difference.mean() * 1e6:+.2f} uA, sigma {sigma * 1e6:.2f} uA; LO feedthrough from it, "
-          f"model: sigma {model.lo_feedthrough_v(typical, sigma) * 1e3:.2f} mV, worst "
-          f"{model.lo_feedthrough_v(typical, np.max(np.abs(difference))) * 1e3:.2f} mV")
-    np.savetxt(OUT / "quad_source_mismatch.csv", difference * 1e6, fmt="%.4f", header="difference_ua")
+    # the mismatch runs are left out when we only redraw
+    if not arguments.read:
+        difference = quad_source_mismatch("tt_1v20_27c", CURRENT_SEEDS, arguments.jobs)
+        sigma = difference.std(ddof=1)
+        typical = parameters["tt_1v20_27c"]
+        print(f"quad-source current difference over {CURRENT_SEEDS} seeds (schematic core, tt_1v20_27c): "
+              f"mean {difference.mean() * 1e6:+.2f} uA, sigma {sigma * 1e6:.2f} uA; LO feedthrough from it, "
+              f"model: sigma {model.lo_feedthrough_v(typical, sigma) * 1e3:.2f} mV, worst "
+              f"{model.lo_feedthrough_v(typical, np.max(np.abs(difference))) * 1e3:.2f} mV")
+        np.savetxt(OUT / "quad_source_mismatch.csv", difference * 1e6, fmt="%.4f", header="difference_ua")
 
     plot_two_tone(records, doubles)
     plot_gain_against_if(parameters, benches)
