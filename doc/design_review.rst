@@ -169,3 +169,110 @@ circuit's crossing runs added X1 and X2. Every run named in the last column exis
      - As X1.
      - Own rows ``trim_lsb_fast_cold`` and ``trim_range_fast_cold`` (six samples) in sign-off, and ``make
        crossings``.
+
+The mixer as built was then read block by block and run on the extracted core. The findings on the drawn core's
+wiring (L1 to L5), the model's compression row (P2) and the circuit (D1 to D6) follow. Where a run was made on a
+helper branch before the three parts of this work were merged, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - About 11.5 ohm of Metal4 and Metal2 lay in each IF trunk between the quad's drains and the loads, in
+       series with the 450 ohm load, which capacitance-only extraction hides.
+     - trim_lsb at the fast cold crossing, gain
+     - IF trunks widened and stacked, with via arrays at every layer change. The layout script prints each
+       path's squares, cuts and resistance from the kit's typical sheet and via resistances and stops the build
+       at 1 ohm.
+     - The path table of ``layout/sutmix_core.py`` (ifp 0.495 ohm, ifn 0.478 ohm) and
+       ``tests/test_layout_paths.py``.
+   * - L2
+     - About 7.8 ohm from each transconductor source to vss degenerated the pair.
+     - gain at every corner
+     - As L1.
+     - The same table (xp 0.537 ohm, xn 0.573 ohm, the source straps inside the device included), and the drawn
+       core's ``gain`` row at three corners.
+   * - L3
+     - The quad's substrate ring and the IF filter capacitors' bottom plates reached vss only through the
+       substrate, which LVS merges with vss.
+     - LO return and substrate coupling on silicon
+     - Metal links from every ring and both plates to the vss rail.
+     - After writing the GDS, the layout script traces metal alone (no substrate) and fails the build unless
+       every ptap and both plates are on vss and every ntap on vdd. On the old drawing it put the quad ring and
+       both plates on an unnamed net. Known-answer tests on small cells in ``tests/test_layout_paths.py``.
+   * - L4
+     - ``gp`` ran beside ``ifp`` alone, and ``gp`` and ``gn`` entered from opposite edges, so about 2.3 fF of
+       one-sided coupling put LO at the IF with no mismatch.
+     - lo_feedthrough margin
+     - ``gp`` and ``gn`` run as a pair with equal coupling to ``ifp`` and ``ifn``.
+     - ``signoff sim signoff/sutmix.toml lo_leak --samples 0`` at tt on the extracted core: 0.676 mV before,
+       0.074 mV after (layout branch, before the bias work). The extracted gp/gn coupling imbalance onto the IF
+       went from 2.34 fF to -0.25 fF.
+   * - L5
+     - DAC bit 0's two units sat 75.2 um apart, because sites were paired by index.
+     - 15 to 16 step under gradients
+     - Each bit takes the free pair of sites nearest the array's centre, bit 0 first.
+     - The layout script prints each bit's centroid offset (bit 0 P to N 13.68 um, bits 1 to 4 centred), a test
+       of the pairing, and the ``dac`` rows.
+   * - P2
+     - A compression row on magnitudes within 0.1 dB passed the first model, which expanded where the
+       transistors compress, at every corner.
+     - the model's IIP3 and records unguarded
+     - The model takes its curve from the ``model_am`` block bench. Own rows ``model_compression`` (signed
+       changes at 100 mV and 300 mV within 25% of ``compress``, every corner) and ``model_im3`` (one two-tone
+       transient at typical, 40 mV a tone, within 1.5 dB).
+     - The planted copy ``tests/faults/model_first_curve.patch`` must fail ``model_compression``. ``make
+       linearity`` prints the IM3 slope. ``model_im3`` misses (see the README's Model section and
+       doc/failures.md), so it stands in ``signoff/pending``.
+   * - D1
+     - With 24 samples at fast, -40 C, 1.32 V the step passed 1.5 mV on two. The DAC reference pair ran at
+       gm/ID 13, and the finger merge lumped each bit's units into one device.
+     - trim_lsb over the specified range
+     - Larger, longer and drain-matched DAC chain (reference 24/17 um with a level shift, PMOS pair 160/8 um and
+       305.8/8 um), the step re-centred, the DAC units kept one device a finger in the merged netlist. The pairs
+       still run at gm/ID 8.7 (NMOS) and 13.6 (PMOS) at the slow cold corner, because strong inversion in both
+       needs about 1.19 V at slow, 105 C, 1.08 V. That part stays open in ``signoff/pending``.
+     - ``make mc`` (``dac`` on 24 samples at both crossings, mean and sigma against the limits, see the README),
+       the six-sample own rows, and ``tests/test_merge_fingers.py``.
+   * - D2
+     - The model's gain could not fail: its efficiency and load came from whole-mixer runs, so gm cancelled.
+     - model_gain passes by construction
+     - Every term from its own block's bench: gm from ``model_gm``, the LO swing and crossing slope at the gates
+       from ``model_lo``, the quad's overdrive and output from ``model_quad``, the input network from the pins
+       to the gates, and the IF impedance from the load with the quad's output capacitance.
+     - Tests that the model gain moves by 20 log of a factor on gm and that the efficiency formula gives its
+       known values on a square and a slow sinusoidal LO; the ``model`` bench at three corners in sign-off.
+   * - D3
+     - The mirror cascodes biased from ``vgsw`` sat at or past the edge of saturation, and the transconductor
+       copied 5.5 instead of 5 with the LO on.
+     - headroom, power margin
+     - Own cascode line ``vcas`` from a switch replica on a larger resistor, at the quad sources' average with
+       the LO on, and the replica's drain matched to it.
+     - ``bench/headroom.sp`` prints VDS - VDSAT of every bias and buffer mirror and cascode and the copy ratio
+       (4.958 to 5.058 over the corners and crossings, least margin 26 mV; bias branch, before the layout merge).
+   * - D4
+     - The LO buffer's tail was in triode at the slow points, so the gates saw 468 mV at ss.
+     - gain and compression at the slow end
+     - Tail four times wider with a drain-matched reference, and the input common mode moved down.
+     - ``headroom``: tail margin at least 34 mV everywhere, LO at the gates 554 mV tt, 517 mV ss, 536 mV ff and
+       505 mV to 602 mV at the crossings (bias branch).
+   * - D5
+     - No start-up run existed, and ``vgsw`` carried 18 mV to 23 mV of 2LO ripple with no decoupling.
+     - start-up, bias ripple
+     - A 2.4 pF MIM capacitor on ``vgsw``; a ``startup`` bench that ramps the supply, the code and ``ibias``
+       from zero in 1 us.
+     - Own row ``startup`` (settled within 2 us at every corner) in sign-off, ``make crossings`` (1.29 us to
+       1.60 us), and ``tests/test_startup.py``.
+   * - D6
+     - The noise estimate scaled by pi^2/8 from a gain 1.8 dB above the measured one, and counted the gate-bias
+       resistors at 100 MHz.
+     - stretch row only
+     - The held circuit's noise scaled by the measured gain and the LO swing, and the gate-bias resistors
+       counted at 2.45 GHz.
+     - ``noise`` at three corners in sign-off, with the post-processing tests in ``tests/test_post.py``.

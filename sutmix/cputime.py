@@ -7,7 +7,7 @@ import sys
 
 from sutmix import ngspice
 
-DECKS = ["conv", "compress", "lo_leak", "dac", "noise"]
+DECKS = ["conv", "compress", "lo_leak", "dac", "noise", "startup"]
 CONFIGURATIONS = ["signoff/sutmix.toml", "signoff/sutmix_core.toml"]
 
 

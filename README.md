@@ -60,8 +60,9 @@ mismatch samples at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V
 | `make model` | fits the model at the three corners from its block benches, then the long records: two-tone and compression sweeps, the trim over 1000 parts, LO feedthrough from the quad-source mismatch (build/model, doc/gain_vs_if.png, doc/gain_vs_amplitude.png, doc/model_two_tone.png) |
 | `make flow` | `rtl/sutmix_trim.sv` through OpenROAD-flow-scripts for ihp-sg13g2 at 50 MHz (build/flow), then prints its slack and routing figures |
 | `make code-sweep` | IF offset at every trim code at typical around the extracted core (doc/offset_vs_code.png) |
-| `make crossings` | `conv`, `compress`, `dac`, `lo_leak` and `headroom` once at each crossing of process, passives, supply and temperature |
-| `make mc` | `lo_leak` on 100 seeds at typical and `dac` on 30 seeds at ss_1v08_m40c |
+| `make crossings` | `conv`, `compress`, `dac`, `lo_leak`, `headroom` and `startup` once at each crossing of process, passives, supply and temperature |
+| `make mc` | `lo_leak` on 100 seeds at typical and `dac` on 24 seeds at each of the two trim crossings, with mean plus or less 4 sigma against the limits (`--only dac` for the DAC alone) |
+| `make linearity` | outside CI: two-tone and one-tone runs of the whole mixer at reltol 1e-6 and a 1 ps step at the three corners, with the IM3 slope, IIP3 and input 1 dB point beside the model's (build/linearity) |
 | `make review` | the review runs without a locked row (R2 without mismatch, R5/R6 at the corners, R7); `make review-r2` runs R2 on 24 samples a corner, `make review-r1` the R1 step sweep |
 | `make cputime` | CPU time of each sign-off bench on the extracted core, and the whole sign-off's estimate |
 | `make gmid` | sg13_lv swept into gm/ID tables (build/gmid/*.csv, doc/gmid.png) |
@@ -79,12 +80,17 @@ and R2 simulates only the low-pass and the comparator. Every figure here says wh
 
 Every current is a mirror of `ibias`, which the chip makes as a reference voltage over an rppd, and every level
 that sets performance is such a current through an rppd. The replica mirror in `sutmix_bias` puts the quad's
-sources at V_X = 0.28 V at the LO crossings (a diode-connected switch replica on an rppd makes `vgsw`) and copies
-the transconductor current 1:5 through a switch-replica cascode, so the transconductor keeps its headroom at
-1.08 V. PMOS bleeds of 0.3 mA a side feed the quad's sources, so the loads carry 0.7 mA and the IF common mode
-sits near VDD - 0.34 V. The DAC has its own mirror chain from `ibias`, whose reference and copy sit under one
-switch-replica cascode, so the DAC unit moves by less than 2% from 1.08 V to 1.32 V. Dump switches steer each bit's idle units
-to vdd, so every unit stays in saturation and a code step settles without a tail.
+sources at V_X = 0.28 V at the LO crossings (a diode-connected switch replica on an rppd makes `vgsw`, decoupled
+by a 2.4 pF MIM capacitor against the 2LO current from the quad's gates) and copies the transconductor current
+1:5 through a cascode. That cascode and the DAC chain's cascodes have their own line, `vcas`, made by the same
+switch replica on a larger resistor, so the replica's drain sits at the quad sources' average with the LO on
+(about 1.45 V_X) and the copy is 5 within 1.2% over the corners and crossings. PMOS bleeds of 0.3 mA a side feed
+the quad's sources, so the loads carry 0.7 mA. The DAC has its own chain from `ibias`: a 24/17 um reference with a
+level shift, its copy held at the reference's drain voltage by a cascode replica, and a long PMOS pair (160/8 um
+and 305.8/8 um) whose ratio centres the trim step between the two crossings. Dump switches steer each bit's idle
+units to vdd, so every unit stays in saturation and a code step settles without a tail. The LO buffer's tail is
+four times the first design's width, with a reference whose drain is matched by a resistor shift, so it keeps
+saturation at every corner and crossing.
 
 The transconductor, quad, loads, bleeds and DAC form `sutmix_core`, which is drawn (`layout/sutmix_core.py`) and
 simulated from its extracted netlist. The bias, LO buffer, low-pass and comparator stay schematics, and the
@@ -119,7 +125,7 @@ capacitance at the quad's sources, the output conductance of the short switches 
 
 ## The drawn core
 
-`layout/sutmix_core.py` draws `sutmix_core` as one cell of 232.48 um by 141.20 um (32,826 um2) from the kit's
+`layout/sutmix_core.py` draws `sutmix_core` as one cell of 225.38 um by 135.87 um (30,622 um2) from the kit's
 PCells, which KLayout writes one at a time into build/layout/pcells. The cell is mirror-symmetric about a
 vertical axis with the P side on the left. From the supply rail down it holds the load resistors, the IF filter
 capacitors, the quad, the bleed PMOS in their own n-well, the transconductor pair and the trim DAC, with the RF
@@ -131,10 +137,44 @@ couplers at the outer edges beside the pins.
 | quad | the two pairs that share a source interleaved, the pairs mirrored about the axis |
 | load resistors | two parallel segments a side, interdigitated A B B A between dummy segments |
 | bleed PMOS | halves A B B A, between the transconductor and the quad so that `xp` and `xn` stay short |
-| trim DAC | 86 units in an array with the reference at the centre, each bit symmetric about it, P and N interleaved; a row of dump switches above the bit switches |
+| trim DAC | 86 units in an array with the reference at the centre, each bit symmetric about it, P and N interleaved, bit 0 on the pair of sites nearest the centre; a row of dump switches above the bit switches |
+| LO lines | `gp` and `gn` as a pair, entering from the same edge with equal coupling to `ifp` and `ifn` |
 
-Substrate ties ring the transconductor, the quad and the DAC. `make core.gds` gave DRC clean in the kit's KLayout
-deck, LVS matched, the largest distance from an N+ area to a substrate tie 10.19 um (LU.b allows 20 um) and no
+Substrate ties ring the transconductor, the quad and the DAC, and every ring and both IF filter capacitor
+bottom plates reach the vss rail through metal. After writing the GDS the script traces metal alone, with the
+substrate left out, and stops unless every ptap and both plates are on vss and every ntap on vdd (18 ptap
+shapes, 2 plates and 7 ntap shapes on this drawing).
+
+Extraction here gives capacitance only, so the script also prints the resistance of every path that carries
+signal or supply current, from the kit's typical sheet and via resistances
+(`libs.tech/parasitics/itf/sg13g2_typ.itf`, RPSQ and RPV), and stops at 1 ohm. Each path is one half of the
+mirror-symmetric cell, with both halves in parallel. Every run is counted as carrying its whole current over its
+full length, so the figures are upper bounds.
+
+| Path | Squares of one half | Ohm |
+|---|---|---|
+| `ifp`, quad drains to the loads | TopMetal1 6.6, Metal1 0.9 | 0.495 |
+| `ifn`, quad drains to the loads | Metal3 4.5, Metal1 1.0 | 0.478 |
+| `xp`, transconductor sources to vss | Metal1 5.4, TopMetal1 1.7 | 0.537 |
+| `xn`, transconductor sources to vss | Metal1 5.4, TopMetal1 0.8 | 0.573 |
+| vdd to the `ifp` loads | TopMetal1 0.9, Metal1 0.6 | 0.320 |
+| vdd to the `ifn` loads | TopMetal1 0.4, Metal1 0.6 | 0.282 |
+| vdd to the `xp` bleed | TopMetal1 14.7, Metal1 2.2 | 0.593 |
+| vdd to the `xn` bleed | TopMetal1 16.1, Metal1 2.2 | 0.681 |
+
+The table comes from `make core.gds` (the script prints the via counts too). The transconductor rows include the
+source straps inside the device, about 0.27 ohm of each. The DAC's source rails and the vdd trunk to its dump
+switches are not in the table. The script also prints each DAC bit's centroid: bit 0's two units sit
+13.68 um apart, on either side of the centre (75.2 um apart before), and bits 1 to 4 are centred.
+
+Running `gp` and `gn` as a pair took the LO at the IF without mismatch from 0.676 mV to 0.074 mV
+(`signoff sim signoff/sutmix.toml lo_leak --samples 0` at tt, before and after the redraw, before the bias
+changes below), and the extracted gp/gn coupling imbalance onto the IF from 2.34 fF to -0.25 fF. The wider IF
+wiring raised the IF nodes to 93.6 fF (ifp) and 84.7 fF (ifn) from about 63 fF, which cost about 0.08 dB of gain at
+tt in the capacitance-only extraction.
+
+`make core.gds` gave DRC clean in the kit's KLayout
+deck, LVS matched, the largest distance from an N+ area to a substrate tie 9.90 um (LU.b allows 20 um) and no
 wide-metal spacing violation (smallest wide-line space 0.40 um on Metal4 against 0.24 um). The two kit-rule
 scripts (`layout/kit_rules.py`) fail on a violation, and `tests/test_kit_rules.py` draws small cells with known
 violations for each.
@@ -142,7 +182,10 @@ violations for each.
 Magic writes one device a finger (306 in the core). When the core was first drawn, that made `conv` 1.9 times
 slower than on the schematic and read 0.54 dB low against the same netlist with the fingers of each device merged. Sign-off therefore simulates
 `build/extracted/sutmix_core_merged.spice`, which `layout/merge_fingers.py` makes from Magic's netlist with every
-wiring capacitor kept, and which sign-off holds to the schematic and to Magic's capacitance. The planted layout
+wiring capacitor kept, and which sign-off holds to the schematic and to Magic's capacitance. The DAC's
+10 um units and their reference units stay one device a finger, so that each unit draws its own mismatch as in
+the schematic, which leaves 115 devices in the merged netlist and makes every whole-mixer run about 1.6 times
+slower than with each bit lumped (see CPU time). The planted layout
 fault (`tests/faults/core_bleed_via_missing.patch`, a Via2 left out between the N-side bleed drains and `xn`) is
 caught by LVS.
 
@@ -166,16 +209,27 @@ reach and step keep 2.2% and 1.9% of margin at the first two crossings.
 
 ## Mismatch record
 
-`make mc` in the clean clone of this release after its CI run, around the extracted core. Every seed ran, and
-the worst is the value nearest the limit. The same command in the work tree earlier gave the same figures.
+`make mc` runs the long mismatch records around the extracted core. Every seed ran, and the worst is the value
+nearest the limit. The trim step and reach have thin margins at the two crossings where they sit closest to
+their limits, so they are held on the spread: the step's mean plus 4 sigma at most 1.5 mV at fast, -40 C,
+1.32 V, and the reach's mean less 4 sigma at least 20 mV at slow, 105 C, 1.08 V.
 
-| Bench, corner, seeds | Figure | Mean | Sigma | Worst | Past the limit |
+| Bench, point, seeds | Figure | Mean | Sigma | Worst | Mean and 4 sigma |
 |---|---|---|---|---|---|
-| `lo_leak`, tt_1v20_27c, 100 | LO at the IF output | 1.29 mV | 0.65 mV | 3.75 mV | 0 (at most 10 mV) |
-| | raw IF offset | -0.43 mV | 2.63 mV | +6.05 mV | (reported) |
-| `dac`, ss_1v08_m40c, 30 | trim reach | 21.29 mV | 0.22 mV | 20.89 mV | 0 (at least 20 mV) |
-| | trim step | 1.374 mV | 0.014 mV | 1.410 mV | 0 (at most 1.5 mV) |
-| | 15 to 16 step | 1.387 mV | 0.056 mV | 1.482 mV | (reported) |
+| `dac`, ff, bcs passives, 1.32 V, -40 C, 24 | trim step | 1.460 mV | 0.0072 mV | 1.472 mV | 1.488 mV (at most 1.5 mV) |
+| | trim reach | 22.61 mV | 0.112 mV | 22.34 mV | 22.17 mV (at least 20 mV) |
+| | 15 to 16 step | 1.454 mV | 0.078 mV | 1.576 mV | (reported) |
+| `dac`, ss, wcs passives, 1.08 V, 105 C, 24 | trim reach | 20.62 mV | 0.091 mV | 20.39 mV | 20.25 mV (at least 20 mV) |
+| | trim step | 1.330 mV | 0.0059 mV | 1.340 mV | 1.354 mV (at most 1.5 mV) |
+| | 15 to 16 step | 1.327 mV | 0.058 mV | 1.409 mV | (reported) |
+
+The DAC rows are from `make mc` (`python -m sutmix.mc --only dac --jobs 2`) on the commit before this release's
+documents. The 15 to 16 step is reported only. Its worst sample (1.576 mV) is wider than the
+1.5 mV step limit, which applies to the average step.
+
+The `lo_leak` record on 100 seeds was not rerun on this release's circuit. On the previous release's drawn core
+it gave 1.29 mV mean, 0.65 mV sigma and 3.75 mV worst of LO at the IF output (at most 10 mV), and a raw IF offset
+of -0.43 mV mean and 2.63 mV sigma.
 
 ## Model
 
@@ -184,40 +238,46 @@ transfer at RF, the switching efficiency and the IF load impedance:
 
     G = (2/pi) gm |H_in(f_RF)| eta |Z_IF(f_IF)|,   Z_IF(f) = 1 / (G_IF + j 2 pi f C_IF)
 
-Each term comes from a block bench at the same corner, run by `sutmix/model_bench.py` through sign-off's header
-and netlist, so around the extracted core. No term is fitted to the whole mixer's gain.
+Each term comes from a bench of its own block at the same corner, run by `sutmix/model_bench.py` through
+sign-off's header and netlist, so around the extracted core. No term is read from a whole-mixer run, and a test
+shows that the model's gain moves by 20 log k when gm is scaled by k.
 
-| Term | Bench | tt_1v20_27c |
-|---|---|---|
-| gm, the small-signal slope of the differential current against the gate voltage | `bench/model_gm.sp`: bias and core, the quad held at the LO peak, the IF held, a 2 MHz sweep through the couplers | 13.2 mS |
-| H_in, pins to gates at 2.45 GHz | the same deck, `.ac` | -0.66 dB |
-| eta, the IF current at 100 MHz over (2/pi) gm times the gate voltage at 2.45 GHz | `bench/model_switch.sp`: the whole mixer with the IF held by sources | -0.93 dB |
-| G_IF and C_IF | `bench/model_load.sp`: a 10 uA differential test current at 100 MHz and 200 MHz into `ifp` and `ifn`, the LO on | 409 ohm, 888 fF (399 ohm at 100 MHz) |
-| wiring at the quad's sources and at the IF nodes | the extracted netlist's capacitors | 50 fF and 63 fF a node |
+| Term | Bench |
+|---|---|
+| gm, differential drain current over gate voltage at 2.45 GHz, and H_in from the pins to the gates | `bench/model_gm.sp`: the transconductor with its bias and couplers, drains held at the quad sources' level |
+| LO swing A at the quad's gates and its slope S at the crossings | `bench/model_lo.sp`: the LO buffer loaded by the core |
+| quad overdrive V_ov from the steering slope at the crossing, the RF current that reaches the quad, and the IF load G_IF, C_IF with the quad's output capacitance | `bench/model_quad.sp`: the quad and loads with the gates held at the LO peak and at the crossing |
+| gain against amplitude | `bench/model_am.sp`: bias, LO buffer and core as in the mixer, one tone from 5 mV to 400 mV |
 
-Large-signal behaviour comes from a second sweep of the same deck, where the IF nodes sit behind an outer
-resistor chosen so that they swing by (2/pi) eta |Z_IF| times the RF current, as in the mixer. The on switch's
-resistance and headroom at the LO peak then bend the curve, which is fitted by a seventh-order polynomial over
-0.3 V peak differential at the gates. The model drives that curve with the pins' tones through H_in, commutates
-it with the LO's fundamental and shapes the IF with eta and Z_IF. Offset and feedthrough use the mismatch measured
-on the transistors (`sutmix/mismatch.toml` names each run), and the noise term is the `noise` bench's estimate.
+The switching efficiency is a stated formula. The pair steers the signal current linearly inside 2 V_ov about
+the crossing and wholly outside it, and the LO is taken as the sine with the measured crossing slope, limited at
+the measured swing. With k = S / (2 V_ov w_LO), L = min(1, A / 2 V_ov) and sin(beta) = L / k, the fundamental of
+the steering over that of a square wave is (k beta + L cos(beta)) / 2. A square LO gives 1, and a slow sine of
+swing A gives (beta / r + cos(beta)) / 2 with r = 2 V_ov / A; `tests/test_model.py` checks both.
 
-The `model` bench in sign-off runs the block benches and its own `conv` and `compress` transients of the whole
-mixer, and prints every term, `gain_error_db`, `iip3_dbm` and the gain change at 100 mV of the model beside that
-of the transistors. `make model` gave, on this release:
+Large-signal behaviour comes from the `model_am` curve, fitted as an odd polynomial of the pin amplitude, and the
+mixer is treated as a memoryless band-pass nonlinearity: compression and the 1 dB point come from that curve, and
+the two-tone products from the coefficients it implies for two tones. The noise estimate holds the quad one way
+and then the other, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by the measured
+conversion gain and the LO swing, with the gate-bias resistors counted at 2.45 GHz.
 
-| Corner | Model gain | Transistors (`conv`) | Error | IIP3, model | Gain change at 100 mV, model / transistors | Input 1 dB point, model |
-|---|---|---|---|---|---|---|
-| tt_1v20_27c | 8.91 dB | 8.91 dB | 0.006 dB | 5.9 dBm | +0.084 / -0.118 dB | past 323 mV, where the fitted curve ends |
-| ss_1v08_m40c | 10.25 dB | 10.25 dB | 0.004 dB | 5.7 dBm | +0.063 / -0.167 dB | 254 mV |
-| ff_1v32_105c | 7.21 dB | 7.21 dB | 0.007 dB | 16.7 dBm | +0.007 / -0.097 dB | past 326 mV, where the fitted curve ends |
+The `model` bench in sign-off runs the block benches, then its own `conv`, `compress` and two-tone transients of
+the whole mixer, and prints every term beside the transistors' figures. Own rows hold the model: `model_gain` (at
+most 0.5 dB from `conv`), `model_compression` (the signed gain change at 100 mV and 300 mV within 25% of
+`compress`, at every corner) and `model_im3` (the two-tone products at 50 MHz and 200 MHz within 1.5 dB, at tt).
 
-The model's gain at 200 MHz agrees within 0.02 dB too. Its gain change at 100 mV does not agree: the model reads a
-small rise where the transistors compress, because the curve at the LO peak misses the LO crossings (doc/failures.md,
-"The model's gain tracked, its compression did not"). The IIP3 is therefore likely optimistic, and it is a
-stretch figure only. The planted fault `tests/faults/replica_two_fifths.patch` sizes the transconductor replica at
-two fifths of the transconductor, so the pair runs at about half its current. It is aimed at the own row
-`model_gain_typ`, the model's gain held to the typical gain limit.
+MODEL_TABLE
+
+The model's gain and compression agree, and its third-order products do not. `model_im3` reads the whole
+mixer's products at 369 uV and 309 uV at tt where the model gives 201 uV and 182 uV, 5.3 dB apart against the
+1.5 dB allowed, so the row stands in `signoff/pending`. The same gap shows at 10 MHz spacing in the linearity
+record below. The one-tone curve is right (within 1.6% of `compress`), so the two-tone products are larger than a
+memoryless odd curve fitted to one tone implies. Longer settling, a capacitor on `vg` and the `vgsw` capacitor
+taken off did not close it (doc/failures.md, "The model's third-order products read low"). The planted fault
+`tests/faults/model_first_curve.patch` gives the model the first model's curve, the transconductor's drain current
+alone, which expands where the transistors compress; `model_compression` must fail it. The fault
+`tests/faults/replica_two_fifths.patch` sizes the transconductor replica at two fifths, so the pair runs at about
+half its current, and is aimed at `model_gain_typ`.
 
 `make model` also runs the long records on the model. The trim over 1000 parts, drawn with a fixed seed from the
 measured raw offset (mean -0.43 mV, sigma 2.63 mV), comparator threshold (sigma 0.656 mV), step (1.374 mV, sigma

@@ -175,3 +175,69 @@ The fault was ours. The configuration now lists only the core and its four child
 includes the other four blocks from `spice/` as its surroundings. Sign-off and `sutmix/ngspice.py` drop those
 includes where a configuration supplies the blocks, and the drawn core's sign-off passes with the gain row at
 all three corners.
+
+## The redrawn core failed DRC at the DAC ring, the IF neck and the quad ring link
+
+The first redraw for the wiring review failed the kit's deck in three places. The kit's tap cell centres its
+contacts, so at some ring widths the DAC ring's first contact sat 0.16 um from the side strip (Cnt.b, M1.b), and
+the script now widens the ring until the spacing holds. Two via arrays of different pitch overlapped on the IF
+neck and left cuts too close (V3.b and V4.b, 288 each), so the neck's cuts now start above the band. The Metal1
+link from the quad ring to vss began where the span's Metal1 ended and left a 0.16 um notch (M1.b), so the link
+now overlaps the span.
+
+## The wider IF wiring raised the IF capacitance
+
+After the first redraw the ifp to ifn coupling rose to 21.8 fF, mostly where the ifp pads sat 0.5 um from the
+ifn neck and where the ifp straps crossed the stacked ifn band. The pads moved out to 1.5 um and the band stays
+on Metal3 under the straps, which brought it to 14.0 fF. The IF nodes still carry 93.6 fF (ifp) and 84.7 fF
+(ifn) against 63.7 fF and 62.1 fF before, and the drawn core's gain at tt went from 8.915 dB to 8.835 dB on the
+layout branch. The series resistance that the wider wiring removes does not show in a capacitance-only
+extraction.
+
+## The LO buffer found a second operating point
+
+A reference for the buffer's tail made as a replica of the pair and gated from `vbias` let the buffer settle
+with the tail off and `itail` at vdd, because `vbias` comes from the same reference. A resistor shift on the
+reference's drain replaced it, and the start-up bench shows no stuck state at any corner or crossing.
+
+## The first cascode line left its feed in triode
+
+A `vcas` line from a 0.13 um switch replica put its PMOS feed at about 0 V of margin at 1.08 V. The line's
+replica and the wide-swing cascode now use 0.5 um at the same density, which lowers `vcas` by about 0.1 V.
+
+## The copy fix cost gain
+
+The transconductor had copied 5.5 to 1 because the replica's drain sat below the quad's sources with the LO on.
+With the drain matched the copy is 5 within 1.2%, and the conversion gain falls by 0.5 dB to 0.8 dB (8.38 dB at
+tt on the bias branch). Every gain row still holds.
+
+## The DAC chain has no room for strong inversion
+
+Both pairs of the DAC chain at gm/ID 6 need about 1.19 V at slow, 105 C (an NMOS at VDSAT 0.45 V under a PMOS at
+VSG 0.74 V), more than the 1.08 V supply before any cascode. The chain was made large, long and drain-matched
+instead, and the step and reach are held on their 24-sample spread. A level shift between the pairs might make
+room, and was not tried.
+
+## The noise bench read nothing
+
+`meas` results vanished after `linearize`, because `linearize` makes a new plot. The bench now uses the
+measured values before it linearizes.
+
+## The upper third-order product read low
+
+At 50 MHz spacing the 200 MHz product shares its bin with the second harmonic of the first tone's IF, and the
+50 MHz product shares its bin with the tones' beat. A second run with the first tone a quarter period later
+turns each by a different angle, which separates them (209.4 uV against 166.9 uV for the upper product on the
+model branch).
+
+## The model's third-order products read low
+
+`model_im3` at typical (tones at 2.45 GHz and 2.50 GHz, 40 mV a tone) reads the whole mixer's products at
+369 uV and 309 uV where the model gives 201 uV and 182 uV, 5.3 dB apart, against 1.5 dB allowed. The row
+missed by 2.58 dB before the bias work as well. Four runs narrowed it down. With 100 ns and 200 ns of
+settling instead of 20 ns the products are 321 uV and 302 uV, and 317 uV and 301 uV, so about 1 dB of the
+miss was settling and the rest is not. A 2.4 pF MIM capacitor on `vg` changed nothing, and taking the 2.4 pF off `vgsw` moved the products by 0.2 dB. The `make linearity`
+runs at 10 MHz spacing show the same gap (4.88 uV against 3.13 uV at 9.5 mV a tone), so it is not memory at
+the 50 MHz beat. The single-tone curve that the model fits (`model_am`) and the `compress` bench agree within
+1.6% at 100 mV and 300 mV, so the one-tone behaviour is right and the two-tone products are not what a
+memoryless odd curve implies. The row stays open.
