@@ -193,19 +193,56 @@ caught by LVS.
 
 ## Crossings
 
-`make crossings` runs the short benches once, without mismatch, around the extracted core. The table is from
-that run on this release. The power is at each crossing's own supply.
+`make crossings` runs the short benches once, without mismatch, around the extracted core at five crossings of
+process, passives, supply and temperature. The tables are from that command on the commit before this release's
+documents. The power is at each crossing's own supply.
 
-| Crossing | Gain | 200 MHz flatness | Power | Gain change at 100 mV | Pin amplitude | Reach | Step | 15 to 16 step | LO at IF | IF offset |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, wcs passives, 1.08 V, 105 C | 6.78 dB | 0.86 dB | 4.05 mW | 0.126 dB | 99.4 mV | 20.43 mV | 1.318 mV | 1.325 mV | 0.55 mV | -0.65 mV |
-| ff, bcs passives, 1.32 V, -40 C | 10.63 dB | 0.47 dB | 7.09 mW | 0.120 dB | 98.6 mV | 22.79 mV | 1.471 mV | 1.479 mV | 0.82 mV | -0.73 mV |
-| ff, bcs passives, 1.08 V, 105 C | 6.63 dB | 0.49 dB | 5.16 mW | 0.133 dB | 99.3 mV | 20.98 mV | 1.354 mV | 1.361 mV | 0.67 mV | -0.67 mV |
-| ss, bcs passives, 1.08 V, -40 C | 9.74 dB | 0.47 dB | 4.99 mW | 0.144 dB | 99.0 mV | 21.36 mV | 1.379 mV | 1.387 mV | 0.70 mV | -0.68 mV |
-| ff, wcs passives, 1.32 V, 105 C | 7.71 dB | 0.89 dB | 5.71 mW | 0.118 dB | 99.2 mV | 21.95 mV | 1.417 mV | 1.424 mV | 0.62 mV | -0.70 mV |
+| Crossing | Gain | 200 MHz flatness | Power | Gain change at 100 mV | Reach | Step | 15 to 16 step | LO at IF | IF offset |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, wcs passives, 1.08 V, 105 C | 6.21 dB | 0.94 dB | 4.18 mW | 0.102 dB | 20.57 mV | 1.327 mV | 1.332 mV | 0.051 mV | -0.67 mV |
+| ff, bcs passives, 1.32 V, -40 C | 10.00 dB | 0.52 dB | 7.18 mW | 0.113 dB | 22.57 mV | 1.456 mV | 1.464 mV | 0.095 mV | -0.73 mV |
+| ff, bcs passives, 1.08 V, 105 C | 5.84 dB | 0.53 dB | 5.21 mW | 0.108 dB | 21.15 mV | 1.365 mV | 1.372 mV | 0.076 mV | -0.69 mV |
+| ss, bcs passives, 1.08 V, -40 C | 9.40 dB | 0.52 dB | 5.16 mW | 0.136 dB | 21.34 mV | 1.377 mV | 1.385 mV | 0.073 mV | -0.69 mV |
+| ff, wcs passives, 1.32 V, 105 C | 6.82 dB | 0.95 dB | 5.71 mW | 0.094 dB | 21.74 mV | 1.403 mV | 1.408 mV | 0.062 mV | -0.71 mV |
 
-The gain keeps at least 1.63 dB over its 5 dB limit at every crossing, so the LO buffer was left as it is. The
-reach and step keep 2.2% and 1.9% of margin at the first two crossings.
+The gain keeps at least 0.84 dB over its 5 dB limit at every crossing (5.84 dB at fast, 1.08 V, 105 C). It fell
+by 0.4 dB to 0.8 dB against the previous release, because the transconductor now copies its replica 5 to 1 as
+designed instead of 5.5 to 1.
+
+`headroom` reads VDS - VDSAT of every mirror and cascode in the bias and the LO buffer, the transconductor's bias
+current over its replica's (from sense copies in the testbench), and the LO at the quad's gates.
+
+| Crossing | Copy ratio | Least VDS - VDSAT | On | Least on-switch Vds | LO at the gates |
+|---|---|---|---|---|---|
+| ss, wcs passives, 1.08 V, 105 C | 4.951 | 34 mV | LO buffer tail | 0.234 V | 492 mV |
+| ff, bcs passives, 1.32 V, -40 C | 5.047 | 114 mV | mirror cascode (xncas) | 0.289 V | 589 mV |
+| ff, bcs passives, 1.08 V, 105 C | 4.950 | 26 mV | vg shift sink (xnvs) | 0.231 V | 496 mV |
+| ss, bcs passives, 1.08 V, -40 C | 5.002 | 26 mV | DAC copy cascode (xndc) | 0.174 V | 519 mV |
+| ff, wcs passives, 1.32 V, 105 C | 4.996 | 29 mV | DAC line replica (xnbr) | 0.380 V | 519 mV |
+
+Every device keeps saturation at every crossing, and the copy stays within 1% of 5. On the bias branch before the
+layout merge, `headroom` at the three corners read copy ratios of 5.014 (tt), 5.004 (ss) and 5.001 (ff), the LO
+buffer tail at least 51 mV from triode at ss, and 554 mV, 517 mV and 536 mV at the gates.
+
+## Start-up
+
+`bench/startup.sp` first takes the operating point at full supply with the LO off as the target. It then ramps
+the supply, the trim code's high levels and `ibias` together from zero in 1 us, and starts the LO at 2.4 us. It
+prints the time at which each of 14 lines (`ibias`, `vg`, `vgsw`, `vbp`, `itail`, `idac`, `gp`, `gn` and the
+bias block's and LO buffer's inner lines) enters and stays within 1% of its target, and the 2LO ripple on `vgsw`
+with the LO on. The own row `startup` holds the settling within
+2 us at every corner.
+
+| Point | Settled | Last line | 2LO ripple on `vgsw`, peak to peak |
+|---|---|---|---|
+| ss, wcs passives, 1.08 V, 105 C | 1.60 us | `idac` | 0.63 mV |
+| ff, bcs passives, 1.32 V, -40 C | 1.29 us | `idac` | 0.78 mV |
+| ff, bcs passives, 1.08 V, 105 C | 1.51 us | `idac` | 0.62 mV |
+| ss, bcs passives, 1.08 V, -40 C | 1.30 us | `idac` | 1.04 mV |
+| ff, wcs passives, 1.32 V, 105 C | 1.59 us | `idac` | 0.52 mV |
+
+No line failed to settle and no run found a stuck state. The 2.4 pF on `vgsw` took its ripple from 35.6 mV to
+about 0.5 mV at tt (bias branch). The three corners are in the Results table.
 
 ## Mismatch record
 
@@ -345,31 +382,29 @@ Block benches run while the blocks were designed, on the schematic:
 
 `make cputime` runs each sign-off bench once at tt_1v20_27c around the extracted core and counts the runs that
 each configuration needs. The table is from that command in the work tree on the commit before this release's
-documents. The trim runs as two ngspice sessions a sample: the search with the logic, which ends at `done`, and
-the residual and the four held points without the logic.
+documents, while other simulations shared the machine. The trim runs as two ngspice sessions a sample: the
+search with the logic, which ends at `done`, and the residual and the four held points without the logic.
 
 | Bench | CPU seconds a run | Runs | CPU minutes |
 |---|---|---|---|
-| conv | 13 | 3, 1 for the quad-gate fault, 3 in the drawn-core configuration | 1.6 |
-| compress | 28 | 7 | 3.3 |
-| lo_leak | 13 | 16 | 3.5 |
-| dac | 24 | 30 | 12.2 |
-| noise | under 1 | 3 | 0.0 |
-| trim | 196 | 18 | 58.7 |
-| model | 77 | 3, 1 for the replica fault | 5.2 |
-| flow | 71 | 1 | 1.2 |
+| conv | 20 | 3, 1 for the quad-gate fault, 3 in the drawn-core configuration | 2.3 |
+| compress | 56 | 7 | 6.6 |
+| lo_leak | 19 | 16 | 5.0 |
+| dac | 43 | 30 | 21.4 |
+| noise | 58 | 3 | 2.9 |
+| trim | 286 | 18 | 85.8 |
+| model | 315 | 3, 1 for the replica fault, 3 for the first-curve fault | 36.6 |
+| startup | 30 | 3 | 1.5 |
+| flow | 58 | 1 | 1.0 |
 | logic | under 1 | 1, 1 for its fault | 0.0 |
-| drawn checks (`make core.gds`) | 25 | 1 a configuration, 1 for the layout fault | 1.3 |
+| drawn checks (`make core.gds`) | 32 | 1 a configuration, 1 for the layout fault | 1.6 |
 
-That estimates 87 CPU minutes for the whole sign-off, against the 200 allowed. One run's CPU time can move by a
-half with what else shares the machine (conv has read 13 s and 21 s on the same day).
+That estimates 165 CPU minutes for the whole sign-off, against the 200 allowed, up from 87 on the previous
+release. Keeping the DAC's units one device a finger makes every whole-mixer run about 1.6 times slower (`dac`
+27.8 s to 43.6 s, `conv` 11.9 s to 20.7 s at tt on the bias branch, lumped against unmerged), and the trim
+carries most of that. The model's block benches and its fault add about 25 CPU minutes.
 
-The whole `.ci/run` ran once on this release's code (commit 62ba6c3, before this section was written) in a clean
-clone, with an empty HOME, `CI=true` and the job held to two cores (`taskset -c 0,1` on the shell that started
-it), timed by GNU time. It ended with exit code 0 after 46 min 34 s wall, with 5,337 s user and 51 s system CPU
-time (90 CPU minutes), within the 120 minutes allowed. That includes making the venv, pytest (139 passed), the
-drawn core's checks and both sign-offs: `SIGNOFF PASS` for `signoff/sutmix.toml` (22 of 22 rows, 3 of 3 faults)
-and `SIGNOFF OPEN` for `signoff/sutmix_core.toml` (the gain row, then on the pending list; see Release run).
+CI_RUN
 
 ## Release run
 
