@@ -19,35 +19,41 @@ every result and the curves.
 
 ## Results
 
-Sign-off figures come from the clean-clone `.ci/run` of this release, on the extracted core with the bias, LO
+Sign-off figures come from the clean-clone `.ci/run` of this release (commit 2362531), on the extracted core with the bias, LO
 buffer, low-pass and comparator as schematics. Model figures come from the sign-off's `model` bench, whose
 parameters are taken from block benches around the extracted core at the same corner. The trim rows take six
 mismatch samples at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V at -40 C and 105 C.
 
 | Figure (specification limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_105c |
 |---|---|---|---|
-| Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.92 dB | 10.25 dB | 7.21 dB |
-| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | 0.65 dB | 0.86 dB | 0.50 dB |
-| Gain change at 100 mV peak differential at the pins (at most 1 dB) | 0.12 dB | 0.17 dB | 0.10 dB |
-| Gain change at 100 mV, four samples (own row, at most 1 dB) | | 0.161 to 0.187 dB | |
-| Power with the LO buffer (at most 6 mW, typical) | 5.40 mW | | |
-| LO at the IF output, 16 samples (at most 10 mV peak differential) | 0.63 to 3.75 mV | | |
-| Trim reach from mid-scale, 6 samples (at least 20 mV) | 21.55 to 21.83 mV | 21.03 to 21.38 mV | 22.03 to 22.25 mV |
-| Trim step, 6 samples (at most 1.5 mV) | 1.391 to 1.409 mV | 1.357 to 1.380 mV | 1.422 to 1.436 mV |
-| Trim reach at 105 C, 6 samples (own row, at least 20 mV) | | 20.33 to 20.57 mV | |
-| Trim step at 105 C, 6 samples (own row, at most 1.5 mV) | | 1.313 to 1.328 mV | |
-| Trim reach at -40 C, 6 samples (own row, at least 20 mV) | | | 22.66 to 23.02 mV |
-| Trim step at -40 C, 6 samples (own row, at most 1.5 mV) | | | 1.463 to 1.486 mV |
-| IF offset before trim, 6 samples (reported) | 0.22 to 1.52 mV | 0.21 to 1.54 mV | 0.23 to 1.49 mV |
-| Offset after the search, 6 samples (at most 5 mV) | 0.07 to 1.82 mV | 0.02 to 1.93 mV | 0.03 to 1.75 mV |
-| Offset with the code held, 6 samples (at most 8 mV) | 0.26 to 1.95 mV | 0.23 to 2.08 mV | 0.17 to 1.85 mV |
-| Model gain less transistor gain (at most 0.5 dB) | 0.006 dB | 0.004 dB | 0.007 dB |
-| Model gain (own row, at least 7 dB typical) | 8.91 dB | | |
-| IIP3 in 100 ohm differential, model (stretch, at least 0 dBm) | 5.9 dBm | 5.7 dBm | 16.7 dBm |
-| DSB noise figure, estimate from .noise (stretch, at most 14 dB) | 5.9 dB | 4.7 dB | 7.3 dB |
+| Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.31 dB | 9.91 dB | 6.37 dB |
+| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | 0.71 dB | 0.92 dB | 0.53 dB |
+| Gain change at 100 mV peak differential at the pins (at most 1 dB) | 0.10 dB | 0.15 dB | 0.09 dB |
+| Gain change at 100 mV, four samples (own row, at most 1 dB) | | 0.140 to 0.158 dB | |
+| Power with the LO buffer (at most 6 mW, typical) | 5.49 mW | | |
+| LO at the IF output, 16 samples (at most 10 mV peak differential) | 0.10 to 2.48 mV | | |
+| Trim reach from mid-scale, 6 samples (at least 20 mV) | 21.49 to 21.76 mV | 21.01 to 21.30 mV | 21.91 to 22.16 mV |
+| Trim step, 6 samples (at most 1.5 mV) | 1.387 to 1.404 mV | 1.356 to 1.375 mV | 1.414 to 1.430 mV |
+| Trim reach at 105 C, 6 samples (own row, at least 20 mV) | | 20.51 to 20.76 mV | |
+| Trim step at 105 C, 6 samples (own row, at most 1.5 mV) | | 1.324 to 1.340 mV | |
+| Trim reach at -40 C, 6 samples (own row, at least 20 mV) | | | 22.50 to 22.80 mV |
+| Trim step at -40 C, 6 samples (own row, at most 1.5 mV) | | | 1.453 to 1.471 mV |
+| IF offset before trim, 6 samples (reported) | 0.57 to 4.30 mV | 0.58 to 4.36 mV | 0.57 to 4.24 mV |
+| Offset after the search, 6 samples (at most 5 mV) | 0.11 to 0.57 mV | 0.13 to 1.34 mV | 0.10 to 0.58 mV |
+| Offset with the code held, 6 samples (at most 8 mV) | 0.18 to 0.74 mV | 0.29 to 1.59 mV | 0.19 to 0.73 mV |
+| Start-up: every bias line within 1% after a 1 us supply ramp (own row, at most 2 us) | 1.42 us | 1.37 us | 1.51 us |
+| Model gain less transistor gain (at most 0.5 dB) | 0.105 dB | 0.126 dB | 0.077 dB |
+| Model gain (own row, at least 7 dB typical) | 8.41 dB | | |
+| Model gain change at 100 mV and 300 mV against `compress`, signed (own row, within 25%) | 1.6% | 1.2% | 0.4% |
+| Model two-tone products against the whole mixer, 40 mV a tone (own row, within 1.5 dB) | 5.27 dB, open | | |
+| IIP3 in 100 ohm differential, model (stretch, at least 0 dBm) | 5.6 dBm | 5.4 dBm | 6.5 dBm |
+| DSB noise figure, estimate from .noise (stretch, at most 14 dB) | 6.9 dB | 5.5 dB | 8.5 dB |
 | Trim logic testbench failures, unknown outputs after reset (0, 0) | 0, 0 | | |
 | Trim logic flow: setup slack at slow, hold slack at fast, routing violations (5% derate) | 8.98 ns, 0.12 ns, 0 | | |
-| Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.92 dB | 10.25 dB | 7.21 dB |
+| Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.31 dB | 9.91 dB | 6.37 dB |
+
+The transistors' IIP3 from the linearity record is 3.71 dBm at tt, 1.93 dBm at ss and 6.22 dBm at ff, below the
+model's stretch figures at tt and ss (Linearity record).
 
 ## Commands
 
@@ -101,21 +107,23 @@ code complement comes from five kit inverters (sg13g2_inv_1) at the top level.
 The own rows at 105 C run on the slow corner's devices, resistors and 1.08 V supply, and those at -40 C on the
 fast corner's at 1.32 V. They are the two crossings where the trim step sat closest to its window.
 
-The first six seeds happen to give small raw offsets on the drawn core (at most 1.54 mV). The 100-seed record
-below has 2.63 mV sigma. On seeds 2 and 5 the search ended one code past the nearest, which gives the largest
-residuals (1.12 mV and 1.82 mV at typical). A comparator threshold of about 0.5 mV and 1.2 mV the wrong way would
-do that (R2 gives 0.66 mV sigma), but the comparator of those two seeds has not been run on its own.
+The six trim seeds give raw offsets from 0.57 mV to 4.36 mV on this release's drawn core, against at most
+1.54 mV on the previous one. The DAC's units now draw their own mismatch, which may account for the
+difference; that was not checked on its own. The search left at most 1.34 mV and the held code at most 1.59 mV.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one
-way and then the other, takes `.noise` at 100 MHz, and scales the excess noise of the held circuit by pi^2/8 for
-commutation with both sidebands. A check in `tests/test_kit.py` shows that the kit's rppd makes its thermal noise
-in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on the schematic,
-but their run folders show the extracted core in the netlist they simulated.
+way and then the other, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by the ratio of
+its gain to the conversion gain measured in the same bench and by the LO swing, with the gate-bias resistors
+counted at 2.45 GHz rather than at the IF. A check in `tests/test_kit.py` shows that the kit's rppd makes its
+thermal noise in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on
+the schematic, but their run folders show the extracted core in the netlist they simulated.
 
-One item stays open in `signoff/pending`. The reach and step keep about 2% of margin at the two crossings, not the 3%
-that was aimed at (see "Trim step followed the supply" in doc/failures.md).
+Three items stay open in `signoff/pending`. The model's two-tone products read about 4 dB below the transistors'
+at tt (`model_im3`, and the model's IIP3 in the linearity record at tt and ss), and the DAC chain's mirror pairs
+are not in strong inversion, because both at gm/ID 6 do not fit under 1.08 V at 105 C. The trim step and reach
+that the second item puts at risk are held on their 24-sample spread instead (Mismatch record).
 
-`make typ` at tt_1v20_27c around the extracted core gave 8.92 dB against 11.26 dB for (2/pi) gm RL, with
+`make typ` at tt_1v20_27c around the previous release's extracted core (not rerun on this one) gave 8.92 dB against 11.26 dB for (2/pi) gm RL, with
 gm = 12.8 mS of one transconductor device at 1.04 mA (schematic operating point) and RL = 448 ohm from the kit's
 rppd. The 2.3 dB difference is the RF coupler and pin loss (1.0 dB from `make review`), the LO slope and the
 capacitance at the quad's sources, the output conductance of the short switches (the LO-on load is near
@@ -303,7 +311,19 @@ the whole mixer, and prints every term beside the transistors' figures. Own rows
 most 0.5 dB from `conv`), `model_compression` (the signed gain change at 100 mV and 300 mV within 25% of
 `compress`, at every corner) and `model_im3` (the two-tone products at 50 MHz and 200 MHz within 1.5 dB, at tt).
 
-MODEL_TABLE
+`make model` (`python -m sutmix.model_records --jobs 2`, in the work tree on the commit before this release's
+documents) gave:
+
+| Corner | Model gain | Transistors (`conv`) | Error | IIP3, model | Gain change at 100 mV, model / transistors | At 300 mV | Input 1 dB point, model |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27c | 8.41 dB | 8.31 dB | 0.105 dB | 5.6 dBm | -0.105 / -0.105 dB | -1.112 / -1.095 dB | 287 mV (-3.9 dBm) |
+| ss_1v08_m40c | 10.04 dB | 9.91 dB | 0.126 dB | 5.4 dBm | -0.148 / -0.146 dB | -2.867 / -2.832 dB | 206 mV (-6.7 dBm) |
+| ff_1v32_105c | 6.45 dB | 6.37 dB | 0.077 dB | 6.5 dBm | -0.091 / -0.091 dB | -0.628 / -0.625 dB | 372 mV (-1.6 dBm) |
+
+At tt the terms were gm = 12.63 mS, H_in = -0.58 dB, an LO of 512 mV at the gates with a 9.54 V/ns slope at the
+crossings, V_ov = 120 mV, so a switching efficiency of -0.21 dB, the RF current reaching the quad at -1.20 dB, and
+an IF load of 412 ohm (424 ohm with 906 fF) at 100 MHz (the sign-off `model` bench at tt). The model's gain
+now rests on its own terms and still agrees within 0.13 dB at every corner.
 
 The model's gain and compression agree, and its third-order products do not. `model_im3` reads the whole
 mixer's products at 369 uV and 309 uV at tt where the model gives 201 uV and 182 uV, 5.3 dB apart against the
@@ -316,12 +336,34 @@ alone, which expands where the transistors compress; `model_compression` must fa
 `tests/faults/replica_two_fifths.patch` sizes the transconductor replica at two fifths, so the pair runs at about
 half its current, and is aimed at `model_gain_typ`.
 
-`make model` also runs the long records on the model. The trim over 1000 parts, drawn with a fixed seed from the
-measured raw offset (mean -0.43 mV, sigma 2.63 mV), comparator threshold (sigma 0.656 mV), step (1.374 mV, sigma
-0.014 mV) and 15 to 16 carry, left a residual of 0.78 mV sigma, worst 3.02 mV, with all 1000 parts within 5 mV and
-codes from 8 to 20. The quad-source DC current difference over 40 seeds (schematic core, which has the extracted
-core's devices) has 10.8 uA sigma. Through the IF load at the LO frequency that gives 1.03 mV sigma of LO at the
-output, worst 3.11 mV, against the transistors' 1.29 mV mean, 0.65 mV sigma and 3.75 mV worst over 100 seeds.
+`make model` also runs the long records on the model, in the same run. The trim over 1000 parts, drawn with a
+fixed seed from the measured raw offset, comparator threshold, step and 15 to 16 carry, left a residual of
+0.776 mV sigma, worst 3.02 mV, with all 1000 parts within 5 mV and codes from 8 to 20. The raw offset, threshold
+and step spreads it draws from are those of `sutmix/mismatch.toml`, which names the runs that gave them; those
+runs were made on the previous release's circuit and were not repeated. The quad-source DC current difference
+over 40 seeds (schematic core, tt) has 10.64 uA sigma, which through the IF load at the LO frequency gives
+1.00 mV sigma of LO at the output, worst 2.01 mV.
+
+## Linearity record
+
+`make linearity` runs the whole mixer around the extracted core outside CI, at reltol 1e-6 with a 1 ps maximum
+step and 400 ns of settling before a 100 ns window: two tones at 2.45 GHz and 2.46 GHz at 10, 20 and 40 mV a
+tone at the sources (9.5, 19.1 and 38.2 mV at the pins), and one tone at 5, 200, 300 and 400 mV, at the three
+corners. The one-tone points bracket the 1 dB point that `compress` and the model put between 200 mV and 400 mV.
+Each run took 1000 to 1700 CPU seconds. It reads an IIP3 only where the IM3 slope is 3 within 0.3, from the
+lowest level. The table is from `python -m sutmix.linearity --read` after the runs of this release's circuit
+(three processes of two jobs, one a corner), against the parameters of the `make model` run above.
+
+| Corner | IM3 slope | IIP3, transistors | IIP3, model | Input 1 dB point, transistors | Input 1 dB point, model |
+|---|---|---|---|---|---|
+| tt_1v20_27c | 2.97 | 3.71 dBm | 5.64 dBm (+1.94 dB, miss) | -3.83 dBm (288 mV) | -3.87 dBm (-0.03 dB) |
+| ss_1v08_m40c | 2.97 | 1.93 dBm | 5.40 dBm (+3.47 dB, miss) | -7.00 dBm (200 mV) | -6.73 dBm (+0.27 dB) |
+| ff_1v32_105c | 2.98 | 6.22 dBm | 6.49 dBm (+0.27 dB) | -1.57 dBm (373 mV) | -1.61 dBm (-0.04 dB) |
+
+The model's 1 dB point agrees within 0.3 dB at every corner. Its IIP3 agrees at ff and misses by
+1.94 dB at tt and 3.47 dB at ss, against the 1.5 dB aimed at, which is the same two-tone gap that `model_im3`
+shows. The IIP3 stretch row is therefore judged on a model that reads 2 dB to 3.5 dB high at tt and ss; the
+transistors' own IIP3 is still above its 0 dBm goal at every corner (1.93 dBm at ss).
 
 ## Trim logic flow
 
@@ -404,32 +446,30 @@ release. Keeping the DAC's units one device a finger makes every whole-mixer run
 27.8 s to 43.6 s, `conv` 11.9 s to 20.7 s at tt on the bias branch, lumped against unmerged), and the trim
 carries most of that. The model's block benches and its fault add about 25 CPU minutes.
 
-CI_RUN
+The whole `.ci/run` ran once on this release's code (commit 2362531, before the figures in this README were
+filled in) in a clean clone, with an empty HOME and `CI=true`, timed by GNU time, on the eight-core work
+machine while `make linearity` and `make model` shared it. It ended with exit code 0 after 35 min 50 s wall, with
+9,128 s user and 79 s system CPU time (153 CPU minutes). That includes making the venv, pytest (224 passed), the
+drawn core's checks and both sign-offs: `SIGNOFF OPEN` for `signoff/sutmix.toml` (24 of 25 rows, with
+`model_im3` on the pending list, 4 of 4 faults) and `SIGNOFF PASS` for `signoff/sutmix_core.toml` (lock, DRC,
+LVS, extraction, the gain row at three corners and the layout fault). It was not run on two cores this time. At
+153 CPU minutes, two cores would need about 77 minutes of simulation, within the 120 minutes allowed, but that is
+an estimate.
 
 ## Release run
 
-`signoff run --release` ran on both configurations in a clean clone of commit 62ba6c3.
+`signoff run --release` was not run on this release. With `model_im3` open, `signoff/sutmix.toml` cannot pass its
+release bars, and the `.ci/run` above gives its verdict on every row. The previous release's run (commit 62ba6c3)
+passed `signoff/sutmix.toml` and failed the drawn-core configuration on its `gain` row, because that
+configuration listed the bias, LO buffer, low-pass and comparator with `layout = ""`, which makes sign-off refuse
+every row whose deck holds them. That was a fault of our configuration, not of the command. The configuration now
+lists only `sutmix_core` and its four children, and `bench/conv.sp` includes the four other blocks from `spice/`
+as the bench's surroundings, which sign-off and our own runner (`sutmix/ngspice.py`) drop where a configuration
+supplies the blocks itself.
 
-| Configuration | Verdict | Rows that stand |
-|---|---|---|
-| `signoff/sutmix.toml` | `SIGNOFF PASS`: lock, 22 of 22 spec rows in 1315 s, 3 of 3 faults | none |
-| `signoff/sutmix_core.toml` | `SIGNOFF FAIL`: lock, DRC, LVS, extraction and the layout fault passed; spec 2 of 3 | `gain` |
-
-The drawn-core configuration of that release listed the bias, LO buffer, low-pass and comparator in its library
-with `layout = ""`. A block listed in an analog configuration without a layout makes sign-off refuse every row
-whose deck holds it, so the `gain` row failed although its figure was met. That was a fault of our configuration,
-not of the command. The configuration now lists only `sutmix_core` and its four children, and `bench/conv.sp`
-includes the four other blocks from `spice/` as the bench's surroundings. Sign-off drops those includes where a
-configuration supplies the blocks itself, as `signoff/sutmix.toml` does, and so does our own runner
-(`sutmix/ngspice.py`). `signoff run signoff/sutmix_core.toml -j 2` in the work tree then ended in `SIGNOFF PASS`
-(lock, DRC, LVS, extraction, the gain row at all three corners and the layout fault).
-
-`make model`, `make code-sweep`, `make flow` and `make typ` were also run in a fresh clone of the same commit,
-with an empty HOME on two cores (`taskset -c 6,7`). They took 6 min 5 s wall and 8 min 6 s user CPU time,
-printed the figures in this README, and rewrote the committed PNG curves byte for byte. `make core.gds` ran
-after them in the same clone (16 s wall) and rewrote `doc/core_layout.png` byte for byte, so every curve of the
-datasheet was remade there.
-
+`make model` and `make linearity` were run in the work tree on commit 2362531. `make model` rewrote
+`doc/gain_vs_amplitude.png`, `doc/model_two_tone.png` and `doc/gain_vs_if.png` with the linearity points beside
+the model. `doc/typ_spectrum.png`, `doc/offset_vs_code.png` and `doc/gmid.png` were not remade on this release.
 
 ## Layout of the project
 

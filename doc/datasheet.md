@@ -18,7 +18,7 @@ The transconductor is a tail-less NMOS pair. A replica mirror biases it and puts
 the LO crossings, so the pair keeps its headroom down to 1.08 V. PMOS bleeds take 0.3 mA a side off the quad, so
 the 450 ohm rppd loads drop only 0.32 V. Every current is a copy of `ibias`, and every level that sets a figure is
 such a current through an rppd, so gain and trim step hold over the resistor corners. The transconductor, quad,
-loads, bleeds and DAC are drawn as one cell, `sutmix_core` (232.48 um by 141.20 um).
+loads, bleeds and DAC are drawn as one cell, `sutmix_core` (225.38 um by 135.87 um).
 
 ## Ports
 
@@ -27,7 +27,7 @@ loads, bleeds and DAC are drawn as one cell, `sutmix_core` (232.48 um by 141.20 
 | vdd, vss | supply | 1.08 V to 1.32 V | one supply |
 | rfp, rfn | in | 2.45 GHz, up to 100 mV peak differential | AC-coupled inside, 4 pF a side |
 | lop, lon | in | 2.35 GHz sinusoid, 0.4 V peak differential EMF from 50 ohm a side | AC-coupled inside |
-| ifp, ifn | out | common mode near VDD - 0.34 V | each loaded by the ADC's 250 fF |
+| ifp, ifn | out | common mode VDD - 0.31 V to VDD - 0.37 V over the crossings | each loaded by the ADC's 250 fF |
 | ibias | in | 20 uA into the pin | a bandgap voltage over an rppd |
 | c4..c0 | in | CMOS | trim code, from `sutmix_trim` |
 | trim_en | in | CMOS | high during the search |
@@ -72,51 +72,59 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, worst-case passives, 1.08 V
 passives, 1.32 V, 105 C). "Extracted" means the drawn core from its extracted netlist with the bias, LO buffer,
 low-pass and comparator as schematics. "Model" means the Python model (`sutmix/model.py`) with its parameters
 taken from block benches around the extracted core at the same corner. Sign-off figures come from the clean-clone
-`.ci/run` of this release; the model's long records come from `make model` on the same commit.
+`.ci/run` of this release (commit 2362531). The model's long records and the linearity record come from
+`make model` and `make linearity` in the work tree on the same commit.
 
 | Figure (specification limit) | Source | tt | ss | ff |
 |---|---|---|---|---|
-| Conversion gain, 100 MHz IF (at least 7 dB at tt, 5 dB at every corner) | extracted | 8.92 dB | 10.25 dB | 7.21 dB |
-| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | extracted | 0.65 dB | 0.86 dB | 0.50 dB |
-| Gain change at 100 mV peak differential (at most 1 dB) | extracted | 0.12 dB | 0.17 dB | 0.10 dB |
-| Power with the LO buffer (at most 6 mW at tt) | extracted | 5.40 mW | | |
-| LO at the IF output, 16 mismatch samples (at most 10 mV peak differential) | extracted | 0.63 to 3.75 mV | | |
-| Trim reach from mid-scale, 6 samples (at least 20 mV) | extracted | 21.55 to 21.83 mV | 21.03 to 21.38 mV | 22.03 to 22.25 mV |
-| Trim step, 6 samples (at most 1.5 mV) | extracted | 1.391 to 1.409 mV | 1.357 to 1.380 mV | 1.422 to 1.436 mV |
-| IF offset before trim, 6 samples (reported) | extracted | 0.22 to 1.52 mV | 0.21 to 1.54 mV | 0.23 to 1.49 mV |
-| Offset after the search at 27 C, 1.2 V, 6 samples (at most 5 mV) | extracted | 0.07 to 1.82 mV | 0.02 to 1.93 mV | 0.03 to 1.75 mV |
-| Offset with the code held over supply and temperature, 6 samples (at most 8 mV) | extracted | 0.26 to 1.95 mV | 0.23 to 2.08 mV | 0.17 to 1.85 mV |
-| Model gain less transistor gain (at most 0.5 dB) | model and extracted | 0.006 dB | 0.004 dB | 0.007 dB |
-| IIP3 in 100 ohm differential (stretch, at least 0 dBm) | model | 5.9 dBm | 5.7 dBm | 16.7 dBm |
-| DSB noise figure (stretch, at most 14 dB) | estimate from .noise, extracted | 5.9 dB | 4.7 dB | 7.3 dB |
+| Conversion gain, 100 MHz IF (at least 7 dB at tt, 5 dB at every corner) | extracted | 8.31 dB | 9.91 dB | 6.37 dB |
+| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | extracted | 0.71 dB | 0.92 dB | 0.53 dB |
+| Gain change at 100 mV peak differential (at most 1 dB) | extracted | 0.10 dB | 0.15 dB | 0.09 dB |
+| Power with the LO buffer (at most 6 mW at tt) | extracted | 5.49 mW | | |
+| LO at the IF output, 16 mismatch samples (at most 10 mV peak differential) | extracted | 0.10 to 2.48 mV | | |
+| Trim reach from mid-scale, 6 samples (at least 20 mV) | extracted | 21.49 to 21.76 mV | 21.01 to 21.30 mV | 21.91 to 22.16 mV |
+| Trim step, 6 samples (at most 1.5 mV) | extracted | 1.387 to 1.404 mV | 1.356 to 1.375 mV | 1.414 to 1.430 mV |
+| IF offset before trim, 6 samples (reported) | extracted | 0.57 to 4.30 mV | 0.58 to 4.36 mV | 0.57 to 4.24 mV |
+| Offset after the search at 27 C, 1.2 V, 6 samples (at most 5 mV) | extracted | 0.11 to 0.57 mV | 0.13 to 1.34 mV | 0.10 to 0.58 mV |
+| Offset with the code held over supply and temperature, 6 samples (at most 8 mV) | extracted | 0.18 to 0.74 mV | 0.29 to 1.59 mV | 0.19 to 0.73 mV |
+| Start-up, every bias line within 1% after a 1 us supply ramp (at most 2 us) | extracted | 1.42 us | 1.37 us | 1.51 us |
+| Model gain less transistor gain (at most 0.5 dB) | model and extracted | 0.105 dB | 0.126 dB | 0.077 dB |
+| IIP3 in 100 ohm differential (stretch, at least 0 dBm) | extracted, `make linearity` | 3.71 dBm | 1.93 dBm | 6.22 dBm |
+| IIP3 in 100 ohm differential | model | 5.6 dBm | 5.4 dBm | 6.5 dBm |
+| Input 1 dB compression point | extracted, `make linearity` | 288 mV (-3.8 dBm) | 200 mV (-7.0 dBm) | 373 mV (-1.6 dBm) |
+| DSB noise figure (stretch, at most 14 dB) | estimate from .noise, extracted | 6.9 dB | 5.5 dB | 8.5 dB |
 | Trim logic at 50 MHz, worst setup slack at the slow corner, 5% derate | OpenROAD flow | 8.98 ns | | |
 | Trim logic, worst hold slack at the fast corner, 5% derate | OpenROAD flow | 0.12 ns | | |
 | Trim logic, violations after detailed routing | OpenROAD flow | 0 | | |
 
+Over the five crossings of process, passives, supply and temperature (`make crossings`) the gain is at least
+5.84 dB, the trim reach at least 20.57 mV and the step at most 1.456 mV without mismatch. With 24 mismatch
+samples the step's mean plus 4 sigma is 1.488 mV at fast, -40 C, 1.32 V, and the reach's mean less 4 sigma is
+20.25 mV at slow, 105 C, 1.08 V (`make mc`).
+
 The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one
-way and then the other, takes `.noise` at 100 MHz, and scales the excess noise of the held circuit by pi^2/8.
+way and then the other, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by the measured
+conversion gain and the LO swing, with the gate-bias resistors counted at 2.45 GHz.
 
-The model's IIP3 is a stretch figure and the model is not checked against a two-tone run of the transistors. At
-100 mV the model gives a small gain rise (+0.08 dB at tt, +0.06 dB at ss, +0.01 dB at ff) where the transistors
-compress by 0.12, 0.17 and 0.10 dB. The model's large-signal curve is taken with the quad held at the LO peak,
-which misses the LO transitions, so its IIP3 is likely optimistic.
+The model agrees with the transistors on gain (within 0.13 dB), on compression at 100 mV and 300 mV (within
+1.6%) and on the 1 dB point (within 0.3 dB). Its two-tone products read low: 5.3 dB at tt with tones 50 MHz
+apart, and its IIP3 1.9 dB high at tt and 3.5 dB high at ss against `make linearity`. That is an open item of
+this release, so the IIP3 in the table above is the transistors'.
 
-Sign-off status (README, "Release run"): the drawn core's own configuration ended in `SIGNOFF FAIL` at the
-earlier release because it listed the four schematic blocks in its library, which made sign-off refuse the gain
-row. It now lists only the core and its children, and `signoff run signoff/sutmix_core.toml` ends in
-`SIGNOFF PASS`.
+Sign-off status: `signoff run signoff/sutmix_core.toml` ends in `SIGNOFF PASS`, and `signoff/sutmix.toml` ends in
+`SIGNOFF OPEN` with the model's two-tone row on the pending list (README, "Release run").
 
 ### Long records from the model
 
-`make model` on this release. The trim record draws 1000 parts from the mismatch measured on the transistors
-(raw offset mean -0.43 mV and sigma 2.63 mV from `make mc`, comparator threshold sigma 0.656 mV from
-`make review-r2`, step 1.374 mV with sigma 0.014 mV and the 15 to 16 carry from `make mc`) with a fixed seed.
+`make model` on this release. The trim record draws 1000 parts from the mismatch in `sutmix/mismatch.toml` (raw
+offset mean -0.43 mV and sigma 2.63 mV, comparator threshold sigma 0.656 mV, step 1.374 mV with sigma 0.014 mV
+and the 15 to 16 carry), measured on the previous release's circuit and not repeated, with a fixed seed.
 
 | Record | Result |
 |---|---|
 | Offset after the search, 1000 parts | sigma 0.78 mV, worst 3.02 mV, 1000 of 1000 within 5 mV, codes 8 to 20 |
-| Input 1 dB compression point | 254 mV peak differential at ss; past 323 mV at tt and 326 mV at ff, where the fitted curve ends |
-| LO at the IF output from the quad-source current difference (40 seeds, 10.8 uA sigma) | 1.03 mV sigma, worst 3.11 mV (transistors over 100 seeds: 0.65 mV sigma about a 1.29 mV mean, worst 3.75 mV) |
+| Input 1 dB compression point | 287 mV at tt, 206 mV at ss, 372 mV at ff, peak differential |
+| LO at the IF output from the quad-source current difference (40 seeds, 10.64 uA sigma) | 1.00 mV sigma, worst 2.01 mV |
 
 ## Curves
 
@@ -125,21 +133,22 @@ Conversion gain against IF frequency, from the model at each corner, with the ex
 
 ![Gain against IF](gain_vs_if.png)
 
-Conversion gain against RF amplitude at the pins, from the model, with the extracted core's gains at 5 mV and
-100 mV (`make model`).
+Conversion gain against RF amplitude at the pins, from the model, with the extracted core's `compress` gains
+and the one-tone points of `make linearity` (`make model`).
 
 ![Gain against amplitude](gain_vs_amplitude.png)
 
-Two-tone records of the model and IM3 against input level (`make model`).
+Fundamental and IM3 per tone against input level, tones 10 MHz apart, from the model with the two-tone points of
+`make linearity` (`make model`). The transistors' products lie above the model's at tt and ss.
 
 ![Two tones](model_two_tone.png)
 
-IF offset against trim code, extracted core at tt with the LO on and no mismatch (`make code-sweep`). The step is
+IF offset against trim code, previous release's extracted core at tt with the LO on and no mismatch (`make code-sweep`, not rerun on this release). The step is
 1.398 mV over the 31 codes and every code step lies between 1.388 mV and 1.403 mV.
 
 ![Offset against code](offset_vs_code.png)
 
-IF spectrum at tt around the extracted core, two RF tones of 1 mV at 2.45 GHz and 2.55 GHz (`make typ`).
+IF spectrum at tt around the previous release's extracted core (`make typ`, not rerun on this release), two RF tones of 1 mV at 2.45 GHz and 2.55 GHz.
 
 ![IF spectrum](typ_spectrum.png)
 
