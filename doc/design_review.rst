@@ -171,8 +171,8 @@ circuit's crossing runs added X1 and X2. Every run named in the last column exis
        crossings``.
 
 The mixer as built was then read block by block and run on the extracted core. The findings on the drawn core's
-wiring (L1 to L5), the model's compression row (P2) and the circuit (D1 to D6) follow. Where a run was made on a
-helper branch before the three parts of this work were merged, the row says so.
+wiring (L1 to L5), the model's compression row (P2) and the circuit (D1 to D6) follow. Where a run was made on the
+wiring, bias or model branch of this work before the three were merged, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ helper branch before the three parts of this work were merged, the row says so.
      - lo_feedthrough margin
      - ``gp`` and ``gn`` run as a pair with equal coupling to ``ifp`` and ``ifn``.
      - ``signoff sim signoff/sutmix.toml lo_leak --samples 0`` at tt on the extracted core: 0.676 mV before,
-       0.074 mV after (layout branch, before the bias work). The extracted gp/gn coupling imbalance onto the IF
+       0.074 mV after (wiring branch, before the bias work). The extracted gp/gn coupling imbalance onto the IF
        went from 2.34 fF to -0.25 fF.
    * - L5
      - DAC bit 0's two units sat 75.2 um apart, because sites were paired by index.
