@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from layout import merge_fingers
 from sutmix import measure, model, ngspice, post, trim
 
 BENCH = ngspice.ROOT / "bench"
@@ -68,20 +69,10 @@ def printed(output, names, bench):
 
 def gate_wiring():
     """The top level's wiring estimate on each quad gate line, which the block benches add."""
-    values = {node: ngspice_value(value) for node, value in GATE_WIRING.findall(TOP.read_text())}
+    values = {node: merge_fingers.number(value) for node, value in GATE_WIRING.findall(TOP.read_text())}
     if set(values) != {"gp", "gn"}:
         raise ngspice.SimulationError(f"{TOP}: no wiring capacitor on each of gp and gn")
     return (values["gp"] + values["gn"]) / 2
-
-
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def ngspice_value(text):
-    match = re.fullmatch(r"([-+\d.eE]+)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise ngspice.SimulationError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
 # LO buffer

@@ -5,6 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from layout import merge_fingers
 from sutmix import linearity, model, model_bench
 
 
@@ -199,9 +200,9 @@ def test_wiring_sums_each_node_and_averages_the_pair():
 
 def test_the_top_level_gate_wiring_is_read():
     assert model_bench.gate_wiring() > 0
-    assert model_bench.ngspice_value("20f") == pytest.approx(20e-15)
+    assert merge_fingers.number("20f") == pytest.approx(20e-15)
     with pytest.raises(RuntimeError):
-        model_bench.ngspice_value("twenty")
+        merge_fingers.number("twenty")
 
 
 def test_the_phasor_reads_amplitude_and_sign():
