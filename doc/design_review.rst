@@ -273,6 +273,7 @@ wiring, bias or model branch of this work before the three were merged, the row 
      - The noise estimate scaled by pi^2/8 from a gain 1.8 dB above the measured one, and counted the gate-bias
        resistors at 100 MHz.
      - stretch row only
-     - The held circuit's noise scaled by the measured gain and the LO swing, and the gate-bias resistors
-       counted at 2.45 GHz.
+     - The quad held at half the LO swing measured at its gates, the held circuit's excess noise scaled by the
+       held gain over the conversion gain measured in the same bench, and the gate-bias resistors counted at
+       2.45 GHz.
      - ``noise`` at three corners in sign-off, with the post-processing tests in ``tests/test_post.py``.

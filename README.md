@@ -111,10 +111,7 @@ The six trim seeds give raw offsets from 0.57 mV to 4.36 mV on this release's dr
 1.54 mV on the previous one. The DAC's units now draw their own mismatch, which may account for the
 difference; that was not checked on its own. The search left at most 1.34 mV and the held code at most 1.59 mV.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one
-way and then the other, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by the ratio of
-its gain to the conversion gain measured in the same bench and by the LO swing, with the gate-bias resistors
-counted at 2.45 GHz rather than at the IF. A check in `tests/test_kit.py` shows that the kit's rppd makes its
+The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one way and then the other at half the LO swing measured at its gates, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by G_held^2 / (2 G_conv^2), with the conversion gain G_conv measured in the same bench (pi^2/8 for an ideal commutator), and the gate-bias resistors counted at 2.45 GHz rather than at the IF. A check in `tests/test_kit.py` shows that the kit's rppd makes its
 thermal noise in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on
 the schematic, but their run folders show the extracted core in the netlist they simulated.
 
@@ -302,9 +299,7 @@ swing A gives (beta / r + cos(beta)) / 2 with r = 2 V_ov / A; `tests/test_model.
 
 Large-signal behaviour comes from the `model_am` curve, fitted as an odd polynomial of the pin amplitude, and the
 mixer is treated as a memoryless band-pass nonlinearity: compression and the 1 dB point come from that curve, and
-the two-tone products from the coefficients it implies for two tones. The noise estimate holds the quad one way
-and then the other, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by the measured
-conversion gain and the LO swing, with the gate-bias resistors counted at 2.45 GHz.
+the two-tone products from the coefficients it implies for two tones. The noise estimate holds the quad one way and then the other at half the LO swing measured at its gates, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by G_held^2 / (2 G_conv^2), with the conversion gain G_conv measured in the same bench (pi^2/8 for an ideal commutator), and the gate-bias resistors counted at 2.45 GHz.
 
 The `model` bench in sign-off runs the block benches, then its own `conv`, `compress` and two-tone transients of
 the whole mixer, and prints every term beside the transistors' figures. Own rows hold the model: `model_gain` (at

@@ -102,9 +102,7 @@ Over the five crossings of process, passives, supply and temperature (`make cros
 samples the step's mean plus 4 sigma is 1.488 mV at fast, -40 C, 1.32 V, and the reach's mean less 4 sigma is
 20.25 mV at slow, 105 C, 1.08 V (`make mc`).
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one
-way and then the other, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by the measured
-conversion gain and the LO swing, with the gate-bias resistors counted at 2.45 GHz.
+The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one way and then the other at half the LO swing measured at its gates, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by G_held^2 / (2 G_conv^2), with the conversion gain G_conv measured in the same bench (pi^2/8 for an ideal commutator), and the gate-bias resistors counted at 2.45 GHz.
 
 The model agrees with the transistors on gain (within 0.13 dB), on compression at 100 mV and 300 mV (within
 1.6%) and on the 1 dB point (within 0.3 dB). Its two-tone products read low: 5.3 dB at tt with tones 50 MHz
