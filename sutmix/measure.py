@@ -31,16 +31,20 @@ def window(time, value, start, stop):
     return time[chosen], value[chosen]
 
 
-def tone(time, value, frequency):
-    """Peak amplitude of the component at frequency, over a window of whole periods."""
+def phasor(time, value, frequency):
+    """Complex peak amplitude of the component at frequency (a cosine is real), over a window of whole periods."""
     if len(time) < 8:
         raise MeasurementError("too few samples")
     span = len(time) * (time[1] - time[0])
     periods = span * frequency
     if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
         raise MeasurementError(f"window of {span:g} s holds {periods:.4f} periods of {frequency:g} Hz")
-    phasor = np.exp(-2j * np.pi * frequency * time)
-    return 2 * abs(np.sum(value * phasor)) / len(time)
+    return complex(2 * np.sum(value * np.exp(-2j * np.pi * frequency * time)) / len(time))
+
+
+def tone(time, value, frequency):
+    """Peak amplitude of the component at frequency, over a window of whole periods."""
+    return abs(phasor(time, value, frequency))
 
 
 def mean(time, value):

@@ -37,7 +37,7 @@ class Parameters:
     if_capacitance_f: float
     quad_source_wiring_f: float
     if_wiring_f: float
-    am_curve: tuple              # IF amplitude at 100 MHz against pin amplitude: c1 A + c3 A^3 + ...
+    am_curve: tuple              # IF phasor at 100 MHz against pin amplitude, complex: c1 A + c3 A^3 + ...
     am_span_v: float             # largest pin amplitude of the fitted curve
     nf_dsb_db: float             # noise estimate
 
@@ -63,9 +63,10 @@ def load(path):
                 raise ParameterError(f"{path}: corner is not a name")
             values[name] = value
         elif name == "am_curve":
-            if not isinstance(value, list) or len(value) < 2 or not all(_finite(item) for item in value):
-                raise ParameterError(f"{path}: am_curve must be at least two finite coefficients")
-            values[name] = tuple(float(item) for item in value)
+            pairs = isinstance(value, list) and all(isinstance(item, list) and len(item) == 2 for item in value)
+            if not pairs or len(value) < 2 or not all(_finite(part) for item in value for part in item):
+                raise ParameterError(f"{path}: am_curve must be at least two [real, imaginary] pairs of finite numbers")
+            values[name] = tuple(complex(*item) for item in value)
         elif not _finite(value):
             raise ParameterError(f"{path}: {name} = {value!r} is not a finite number")
         else:
@@ -73,8 +74,9 @@ def load(path):
     parameters = Parameters(**values)
     positive = ("gm_s", "input_transfer", "lo_swing_v", "lo_slope_v_s", "quad_overdrive_v", "source_transfer",
                 "am_span_v")
-    if any(getattr(parameters, name) <= 0 for name in positive) or parameters.am_curve[0] <= 0:
-        raise ParameterError(f"{path}: {', '.join(positive)} and the curve's first coefficient must be positive")
+    first = parameters.am_curve[0]
+    if any(getattr(parameters, name) <= 0 for name in positive) or first.real <= 0 or first.imag != 0:
+        raise ParameterError(f"{path}: {', '.join(positive)} and the curve's first coefficient must be real and positive")
     return parameters
 
 
@@ -84,7 +86,7 @@ def _finite(value):
 
 def save(parameters, path):
     table = asdict(parameters)
-    table["am_curve"] = list(parameters.am_curve)
+    table["am_curve"] = [[complex(item).real, complex(item).imag] for item in parameters.am_curve]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(table, indent=1) + "\n")
 
@@ -163,15 +165,26 @@ def terms(parameters):
 # large signal
 
 def fit_am_curve(pins_v, output_v, order=9):
-    """Odd polynomial of the output amplitude in the pin amplitude, fitted to the gain at each point."""
-    pins_v, output_v = np.asarray(pins_v, dtype=float), np.asarray(output_v, dtype=float)
+    """Odd polynomial of the output phasor in the pin amplitude, fitted to the complex gain at each point.
+
+    The output phasors are taken against the pins' own phase. The gain turns as well as falls with amplitude
+    (AM-PM), and a two-tone product follows the whole of each coefficient where one-tone compression sees only
+    its part in phase with the first, so the fit keeps both. The curve is turned so that its first coefficient is
+    real.
+    """
+    pins_v, output_v = np.asarray(pins_v, dtype=float), np.asarray(output_v, dtype=complex)
     terms_count = (order + 1) // 2
-    if len(pins_v) < terms_count or np.any(pins_v <= 0) or np.any(output_v <= 0):
-        raise ValueError(f"{terms_count} coefficients need as many positive amplitudes, got {len(pins_v)}")
+    if len(pins_v) < terms_count or np.any(pins_v <= 0) or np.any(np.abs(output_v) <= 0):
+        raise ValueError(f"{terms_count} coefficients need as many nonzero amplitudes, got {len(pins_v)}")
     # gain against A^2, so every point weighs by its gain and not by its size
-    basis = np.column_stack([pins_v ** (2 * index) for index in range(terms_count)])
+    basis = np.column_stack([pins_v ** (2 * index) for index in range(terms_count)]).astype(complex)
     coefficients, *_ = np.linalg.lstsq(basis, output_v / pins_v, rcond=None)
-    return tuple(float(value) for value in coefficients)
+    turn = np.conj(coefficients[0]) / abs(coefficients[0])
+    return (complex(abs(coefficients[0])), *(complex(value * turn) for value in coefficients[1:]))
+
+
+def small_gain(parameters):
+    return abs(parameters.am_curve[0])
 
 
 def am_output(parameters, pins_v):
@@ -180,8 +193,8 @@ def am_output(parameters, pins_v):
     if np.max(np.abs(pins_v)) > parameters.am_span_v * (1 + 1e-9):
         raise ValueError(f"pin amplitude {np.max(np.abs(pins_v)):.3f} V is past the fitted "
                          f"{parameters.am_span_v:.3f} V")
-    return sum(coefficient * np.abs(pins_v) ** (2 * index + 1)
-               for index, coefficient in enumerate(parameters.am_curve))
+    gain = sum(coefficient * np.abs(pins_v) ** (2 * index) for index, coefficient in enumerate(parameters.am_curve))
+    return np.abs(gain) * np.abs(pins_v)
 
 
 def compression_db(parameters, pins_v, reference_v=SMALL_V):
@@ -206,7 +219,7 @@ def envelope(parameters, tones, periods=1, samples=4096):
     """Complex IF envelope of a memoryless band-pass nonlinearity for RF tones at the pins.
 
     tones are (offset from RF_HZ, peak amplitude) pairs with offsets on one grid; the band-pass form of the
-    odd curve is y = sum c_k |x|^(k-1) x, which gives c_k A^k for one tone, as fitted.
+    odd curve is y = sum c_k |x|^(k-1) x, which gives c_k A^k for one tone, as fitted, with complex c_k.
     """
     offsets = [offset for offset, _ in tones]
     grid = np.gcd.reduce([int(round(abs(offset))) for offset in offsets if offset] or [int(IF_HZ)])
@@ -227,7 +240,7 @@ def product(time, value, offset):
 def if_output(parameters, tones, offset):
     """IF amplitude at IF_HZ + offset, in the model's gain scale, shaped by the IF load against 100 MHz."""
     time, value = envelope(parameters, tones)
-    scale = gain(parameters) / parameters.am_curve[0]
+    scale = gain(parameters) / small_gain(parameters)
     shape = abs(if_impedance(parameters, IF_HZ + offset)) / abs(if_impedance(parameters, IF_HZ))
     return scale * shape * product(time, value, offset)
 

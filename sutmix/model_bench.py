@@ -18,6 +18,8 @@ LEAVES = ngspice.leaves()
 TOP = ngspice.ROOT / "spice" / "sutmix.sp"
 TYPICAL = "tt_1v20_27c"
 TRAN = "tran 5p 40n 20n 5p"
+# The quarter-period shift starts the first tone at its peak, and the couplers' 53 ns settle that step out.
+TONES_TRAN = "tran 5p 120n 100n 5p"
 WINDOW = (20e-9, 40e-9)
 AM_PINS_V = (5e-3, 10e-3, 20e-3, 50e-3, 100e-3, 200e-3, 300e-3, 400e-3)
 IM3_TONE_V = 40e-3
@@ -49,10 +51,6 @@ def compose(template, header, netlist, parameters=None, control=None, extra=()):
     lines += [f".param {values}"] if values else []
     lines += [".control", *control, ".endc"] if control is not None else []
     return "\n".join([*lines, ".end", ""])
-
-
-def phasor(time, value, frequency):
-    return 2 * np.sum(value * np.exp(-2j * math.pi * frequency * time)) / len(time)
 
 
 def windowed(record, name):
@@ -167,7 +165,7 @@ def transconductor(header, netlist, folder, drain):
 # large signal
 
 def am_sweep(header, netlist, folder, pins_per_volt):
-    """Pin and IF amplitudes of one 2.45 GHz tone at each of the eight amplitudes, in one session."""
+    """Pin amplitude and IF phasor, against the pins' phase, of one 2.45 GHz tone at each of eight amplitudes."""
     vectors = "v(ifp) v(ifn) v(rfp) v(rfn)"
     control = [f"save {vectors}"]
     for index, pins in enumerate(AM_PINS_V):
@@ -178,8 +176,10 @@ def am_sweep(header, netlist, folder, pins_per_volt):
     pins, output = [], []
     for index in range(len(AM_PINS_V)):
         record = measure.read_wrdata(folder / "am" / f"am{index}.txt", ["ifp", "ifn", "rfp", "rfn"])
-        pins.append(measure.tone(*post.whole(*post.differential(record, "rfp", "rfn")), post.RF_HZ))
-        output.append(measure.tone(*post.whole(*post.differential(record, "ifp", "ifn")), post.IF_HZ))
+        stimulus = measure.phasor(*post.whole(*post.differential(record, "rfp", "rfn")), post.RF_HZ)
+        response = measure.phasor(*post.whole(*post.differential(record, "ifp", "ifn")), post.IF_HZ)
+        pins.append(abs(stimulus))
+        output.append(response * abs(stimulus) / stimulus)
     return np.array(pins), np.array(output)
 
 
@@ -191,8 +191,8 @@ def two_tones(header, netlist, folder, amplitudes):
     turns each third-order product and each of these by different angles, which separates them.
     """
     vectors = "v(ifp) v(ifn) v(rfp) v(rfn)"
-    control = [f"save {vectors}", TRAN, f"linearize {vectors}", f"wrdata tones.txt {vectors}",
-               f"alterparam phase = {SHIFT_DEGREES}", "reset", TRAN, f"linearize {vectors}",
+    control = [f"save {vectors}", TONES_TRAN, f"linearize {vectors}", f"wrdata tones.txt {vectors}",
+               f"alterparam phase = {SHIFT_DEGREES}", "reset", TONES_TRAN, f"linearize {vectors}",
                f"wrdata tones_shifted.txt {vectors}"]
     parameters = {"rf_amp": amplitudes[0], "rf2_amp": amplitudes[1], "tone_hz": post.RF_HZ,
                   "tone2_hz": post.RF_HZ + IM3_SPACING_HZ}
@@ -209,8 +209,8 @@ def tone_products(records):
     for index, record in enumerate(records):
         time, output = post.whole(*post.differential(record, "ifp", "ifn"))
         _, pins = post.whole(*post.differential(record, "rfp", "rfn"))
-        low.append(phasor(time, output, post.IF_HZ - IM3_SPACING_HZ))
-        high.append(phasor(time, output, post.IF_HZ + 2 * IM3_SPACING_HZ))
+        low.append(measure.phasor(time, output, post.IF_HZ - IM3_SPACING_HZ))
+        high.append(measure.phasor(time, output, post.IF_HZ + 2 * IM3_SPACING_HZ))
         if index == 0:
             found = {"pins_v": measure.tone(time, pins, post.RF_HZ),
                      "pins2_v": measure.tone(time, pins, post.RF_HZ + IM3_SPACING_HZ)}
@@ -310,10 +310,11 @@ def fit(header, netlist, folder, corner, temp):
         nf_dsb_db=noise["nf_dsb_db"],
     )
     extra = {"quad_drain_level_v": drain, "if_load_200_ohm": 1 / abs(admittance_200),
-             "am_small_gain_db": 20 * math.log10(curve[0])}
+             "am_small_gain_db": 20 * math.log10(abs(curve[0]))}
     for index, (amplitude, value) in enumerate(zip(pins, output)):
         extra[f"am{index}_pins_mv"] = amplitude * 1e3
-        extra[f"am{index}_gain_db"] = 20 * math.log10(value / amplitude)
+        extra[f"am{index}_gain_db"] = 20 * math.log10(abs(value) / amplitude)
+        extra[f"am{index}_phase_deg"] = math.degrees(np.angle(value / output[0]))
     extra |= {f"noise_{name}": value for name, value in noise.items() if name != "nf_dsb_db"}
     whole = whole_mixer(header, netlist, folder)
     if corner == TYPICAL:

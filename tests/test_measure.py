@@ -24,6 +24,25 @@ def test_tone_refuses_a_window_of_broken_periods():
         measure.tone(time, np.sin(2 * np.pi * 100e6 * time), 100e6)
 
 
+def test_phasor_reads_the_phase_of_each_component():
+    time = record()
+    value = 3e-3 * np.cos(2 * np.pi * 100e6 * time + 0.4) + 1e-3 * np.sin(2 * np.pi * 2.45e9 * time)
+    assert measure.phasor(time, value, 100e6) == pytest.approx(3e-3 * np.exp(0.4j), rel=1e-6)
+    assert measure.phasor(time, value, 2.45e9) == pytest.approx(-1e-3j, rel=1e-6)
+
+
+def test_phasor_turns_half_a_cycle_with_the_sign():
+    time = record()
+    value = np.cos(2 * np.pi * 100e6 * time + 0.4)
+    assert measure.phasor(time, -value, 100e6) == pytest.approx(-measure.phasor(time, value, 100e6), rel=1e-9)
+
+
+def test_phasor_refuses_a_window_of_broken_periods():
+    time = record(20.3e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.phasor(time, np.cos(2 * np.pi * 100e6 * time), 100e6)
+
+
 def test_gain_sign_and_scale():
     assert measure.gain_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
     assert measure.gain_db(1.0, 2.0) == pytest.approx(-6.0206, abs=1e-4)

@@ -103,6 +103,22 @@ def test_the_curve_fit_recovers_an_odd_polynomial():
     assert model.fit_am_curve(pins, output) == pytest.approx(curve, rel=1e-6)
 
 
+def test_the_curve_fit_keeps_the_turn_of_the_gain_and_drops_its_absolute_phase():
+    pins = np.array(model_bench.AM_PINS_V)
+    curve = (2.6, -1.4 + 1.45j, 40 - 15j, -720 + 180j, 2700 - 930j)
+    output = sum(value * pins ** (2 * index + 1) for index, value in enumerate(curve)) * np.exp(0.7j)
+    assert model.fit_am_curve(pins, output) == pytest.approx(curve, rel=1e-6)
+    conjugate = model.fit_am_curve(pins, np.conj(output))
+    assert conjugate == pytest.approx(tuple(np.conj(curve)), rel=1e-6)
+
+
+def test_the_quadrature_part_of_a_cubic_adds_to_the_products_but_not_to_compression():
+    in_phase, turned = linear(am_curve=(2.5, -4.0)), linear(am_curve=(2.5, -4.0 + 4.0j))
+    assert model.compression_db(turned, 0.02) == pytest.approx(model.compression_db(in_phase, 0.02), abs=2e-3)
+    ratio = model.two_tone(turned, 0.02)["im3_low"] / model.two_tone(in_phase, 0.02)["im3_low"]
+    assert ratio == pytest.approx(math.sqrt(2), rel=1e-9)
+
+
 def test_the_curve_fit_refuses_too_few_points():
     with pytest.raises(ValueError):
         model.fit_am_curve([5e-3, 0.1], [14e-3, 0.27])
@@ -205,18 +221,10 @@ def test_the_top_level_gate_wiring_is_read():
         merge_fingers.number("twenty")
 
 
-def test_the_phasor_reads_amplitude_and_sign():
-    time = np.arange(2000) * 10e-12
-    value = -3e-3 * np.sin(2 * math.pi * 100e6 * time)
-    reference = np.sin(2 * math.pi * 100e6 * time)
-    ratio = model_bench.phasor(time, value, 100e6) / model_bench.phasor(time, reference, 100e6)
-    assert ratio == pytest.approx(-3e-3)
-
-
 # parameters and records
 
 def test_parameters_round_trip(tmp_path):
-    parameters = linear(am_curve=(2.5, -1.0, 0.5, -0.2))
+    parameters = linear(am_curve=(2.5, -1.0 + 0.3j, 0.5, -0.2j))
     model.save(parameters, tmp_path / "parameters.json")
     assert model.load(tmp_path / "parameters.json") == parameters
 
@@ -226,7 +234,8 @@ def test_a_missing_parameter_file_fails(tmp_path):
         model.load(tmp_path / "absent.json")
 
 
-@pytest.mark.parametrize("garble", ["truncated", "missing", "text", "nan", "unknown", "short", "negative"])
+@pytest.mark.parametrize("garble", ["truncated", "missing", "text", "nan", "unknown", "short", "negative", "unpaired",
+                                    "turned"])
 def test_a_garbled_parameter_file_fails(tmp_path, garble):
     path = tmp_path / "parameters.json"
     model.save(linear(), path)
@@ -243,7 +252,11 @@ def test_a_garbled_parameter_file_fails(tmp_path, garble):
         elif garble == "unknown":
             table["gain_db"] = 9.0
         elif garble == "short":
-            table["am_curve"] = [2.5]
+            table["am_curve"] = [[2.5, 0.0]]
+        elif garble == "unpaired":
+            table["am_curve"] = [2.5, -1.0]
+        elif garble == "turned":
+            table["am_curve"] = [[2.5, 0.1], [-1.0, 0.0]]
         elif garble == "negative":
             table["gm_s"] = -12e-3
         path.write_text(json.dumps(table))

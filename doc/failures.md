@@ -240,4 +240,16 @@ miss was settling and the rest is not. A 2.4 pF MIM capacitor on `vg` changed no
 runs at 10 MHz spacing show the same gap (4.88 uV against 3.13 uV at 9.5 mV a tone), so it is not memory at
 the 50 MHz beat. The single-tone curve that the model fits (`model_am`) and the `compress` bench agree within
 1.6% at 100 mV and 300 mV, so the one-tone behaviour is right and the two-tone products are not what a
-memoryless odd curve implies. The row stays open.
+memoryless odd curve implies.
+
+The cause was the fit, not the memory. `model_am` measured only the IF amplitude, while the gain also turns with
+the input amplitude (0.77 degrees at 100 mV and 11.5 degrees at 390 mV at typical). The cubic coefficient then
+sits at about 133 degrees to the linear one, so a one-tone gain change sees only its part in phase (-1.37 of the
+normalised coefficient) where a two-tone product follows its whole size (1.99), 3.3 dB more. Two runs ruled out
+the other suspects first. A tank holding the transconductor's gates at baseband moved nothing, and the bias lines
+carry no beat once the phasor window drops its end sample (an earlier reading of 0.2 mV on `vg` was the DC of a
+window one sample too long). The fit now keeps each IF phasor against the pins' phase and fits complex
+coefficients, and the two-tone transient of `model_im3` settles for 100 ns, because its quarter-period shift
+starts the first tone at its peak and the couplers take 53 ns to settle that step. At typical the model's
+products became 302.9 uV and 274.6 uV against 320.8 uV and 302.0 uV, 0.82 dB apart.
+
