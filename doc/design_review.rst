@@ -228,8 +228,9 @@ wiring, bias or model branch of this work before the three were merged, the row 
        changes at 100 mV and 300 mV within 25% of ``compress``, every corner) and ``model_im3`` (one two-tone
        transient at typical, 40 mV a tone, within 1.5 dB).
      - The planted copy ``tests/faults/model_first_curve.patch`` must fail ``model_compression``. ``make
-       linearity`` prints the IM3 slope. ``model_im3`` misses (see the README's Model section and
-       doc/failures.md), so it stands in ``signoff/pending``.
+       linearity`` prints the IM3 slope. ``model_im3`` first missed by 5.3 dB, because the curve was fitted
+       on magnitudes and lost the gain's turn with amplitude. Fitted on phasors, the model reads 0.82 dB from
+       the transistors at tt, and its IIP3 is within 0.94 dB of ``make linearity`` at every corner.
    * - D1
      - With 24 samples at fast, -40 C, 1.32 V the step passed 1.5 mV on two. The DAC reference pair ran at
        gm/ID 13, and the finger merge lumped each bit's units into one device.

@@ -45,15 +45,15 @@ mismatch samples at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V
 | Model gain less transistor gain (at most 0.5 dB) | 0.105 dB | 0.126 dB | 0.077 dB |
 | Model gain (own row, at least 7 dB typical) | 8.41 dB | | |
 | Model gain change at 100 mV and 300 mV against `compress`, signed (own row, within 25%) | 1.6% | 1.2% | 0.4% |
-| Model two-tone products against the whole mixer, 40 mV a tone (own row, within 1.5 dB) | 5.27 dB, open | | |
-| IIP3 in 100 ohm differential, model (stretch, at least 0 dBm) | 5.6 dBm | 5.4 dBm | 6.5 dBm |
+| Model two-tone products against the whole mixer, 40 mV a tone (own row, within 1.5 dB) | 0.82 dB | | |
+| IIP3 in 100 ohm differential, model (stretch, at least 0 dBm) | 4.0 dBm | 2.9 dBm | 6.5 dBm |
 | DSB noise figure, estimate from .noise (stretch, at most 14 dB) | 6.9 dB | 5.5 dB | 8.5 dB |
 | Trim logic testbench failures, unknown outputs after reset (0, 0) | 0, 0 | | |
 | Trim logic flow: setup slack at slow, hold slack at fast, routing violations (5% derate) | 8.98 ns, 0.12 ns, 0 | | |
 | Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.31 dB | 9.91 dB | 6.37 dB |
 
-The transistors' IIP3 from the linearity record is 3.71 dBm at tt, 1.93 dBm at ss and 6.22 dBm at ff, below the
-model's stretch figures at tt and ss (Linearity record).
+The transistors' IIP3 from the linearity record is 3.71 dBm at tt, 1.93 dBm at ss and 6.22 dBm at ff, 0.30 dB,
+0.94 dB and 0.24 dB below the model's stretch figures (Linearity record).
 
 ## Commands
 
@@ -115,10 +115,9 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so `ben
 thermal noise in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on
 the schematic, but their run folders show the extracted core in the netlist they simulated.
 
-Three items stay open in `signoff/pending`. The model's two-tone products read about 4 dB below the transistors'
-at tt (`model_im3`, and the model's IIP3 in the linearity record at tt and ss), and the DAC chain's mirror pairs
-are not in strong inversion, because both at gm/ID 6 do not fit under 1.08 V at 105 C. The trim step and reach
-that the second item puts at risk are held on their 24-sample spread instead (Mismatch record).
+One item stays open in `signoff/pending`. The DAC chain's mirror pairs are not in strong inversion, because both
+at gm/ID 6 do not fit under 1.08 V at 105 C. The trim step and reach that it puts at risk are held on their
+24-sample spread instead (Mismatch record).
 
 `make typ` at tt_1v20_27c around the previous release's extracted core (not rerun on this one) gave 8.92 dB against 11.26 dB for (2/pi) gm RL, with
 gm = 12.8 mS of one transconductor device at 1.04 mA (schematic operating point) and RL = 448 ohm from the kit's
@@ -297,35 +296,39 @@ the measured swing. With k = S / (2 V_ov w_LO), L = min(1, A / 2 V_ov) and sin(b
 the steering over that of a square wave is (k beta + L cos(beta)) / 2. A square LO gives 1, and a slow sine of
 swing A gives (beta / r + cos(beta)) / 2 with r = 2 V_ov / A; `tests/test_model.py` checks both.
 
-Large-signal behaviour comes from the `model_am` curve, fitted as an odd polynomial of the pin amplitude, and the
-mixer is treated as a memoryless band-pass nonlinearity: compression and the 1 dB point come from that curve, and
-the two-tone products from the coefficients it implies for two tones. The noise estimate holds the quad one way and then the other at half the LO swing measured at its gates, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by G_held^2 / (2 G_conv^2), with the conversion gain G_conv measured in the same bench (pi^2/8 for an ideal commutator), and the gate-bias resistors counted at 2.45 GHz.
+Large-signal behaviour comes from the `model_am` curve, and the mixer is treated as a memoryless band-pass
+nonlinearity. The bench reads the IF phasor against the pins' phase at each amplitude, and the model fits an odd
+polynomial with complex coefficients, because the gain turns as well as falls (0.77 degrees at 100 mV and 11.5
+degrees at 390 mV at tt). Compression and the 1 dB point come from the curve's magnitude, and the two-tone products
+from the coefficients it implies for two tones. A one-tone gain change sees only the part of the cubic term in
+phase with the linear one, while a two-tone product follows its whole size. At tt the cubic term sits at 133 degrees,
+which puts the products 3.3 dB above what the magnitude alone gives, and the first fit, on magnitudes, missed
+`model_im3` by that much. The noise estimate holds the quad one way and then the other at half the LO swing measured at its gates, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by G_held^2 / (2 G_conv^2), with the conversion gain G_conv measured in the same bench (pi^2/8 for an ideal commutator), and the gate-bias resistors counted at 2.45 GHz.
 
 The `model` bench in sign-off runs the block benches, then its own `conv`, `compress` and two-tone transients of
 the whole mixer, and prints every term beside the transistors' figures. Own rows hold the model: `model_gain` (at
 most 0.5 dB from `conv`), `model_compression` (the signed gain change at 100 mV and 300 mV within 25% of
 `compress`, at every corner) and `model_im3` (the two-tone products at 50 MHz and 200 MHz within 1.5 dB, at tt).
 
-`make model` (`python -m sutmix.model_records --jobs 2`, in the work tree on the commit before this release's
-documents) gave:
+`make model` (`python -m sutmix.model_records --jobs 2`, in the work tree on the commit that brought the complex
+fit) gave:
 
 | Corner | Model gain | Transistors (`conv`) | Error | IIP3, model | Gain change at 100 mV, model / transistors | At 300 mV | Input 1 dB point, model |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27c | 8.41 dB | 8.31 dB | 0.105 dB | 5.6 dBm | -0.105 / -0.105 dB | -1.112 / -1.095 dB | 287 mV (-3.9 dBm) |
-| ss_1v08_m40c | 10.04 dB | 9.91 dB | 0.126 dB | 5.4 dBm | -0.148 / -0.146 dB | -2.867 / -2.832 dB | 206 mV (-6.7 dBm) |
-| ff_1v32_105c | 6.45 dB | 6.37 dB | 0.077 dB | 6.5 dBm | -0.091 / -0.091 dB | -0.628 / -0.625 dB | 372 mV (-1.6 dBm) |
+| tt_1v20_27c | 8.41 dB | 8.31 dB | 0.105 dB | 4.0 dBm | -0.105 / -0.105 dB | -1.112 / -1.095 dB | 287 mV (-3.9 dBm) |
+| ss_1v08_m40c | 10.04 dB | 9.91 dB | 0.126 dB | 2.9 dBm | -0.148 / -0.146 dB | -2.868 / -2.832 dB | 206 mV (-6.7 dBm) |
+| ff_1v32_105c | 6.45 dB | 6.37 dB | 0.077 dB | 6.5 dBm | -0.091 / -0.091 dB | -0.628 / -0.625 dB | 371 mV (-1.6 dBm) |
 
 At tt the terms were gm = 12.63 mS, H_in = -0.58 dB, an LO of 512 mV at the gates with a 9.54 V/ns slope at the
 crossings, V_ov = 120 mV, so a switching efficiency of -0.21 dB, the RF current reaching the quad at -1.20 dB, and
 an IF load of 412 ohm (424 ohm with 906 fF) at 100 MHz (the sign-off `model` bench at tt). The model's gain
 now rests on its own terms and still agrees within 0.13 dB at every corner.
 
-The model's gain and compression agree, and its third-order products do not. `model_im3` reads the whole
-mixer's products at 369 uV and 309 uV at tt where the model gives 201 uV and 182 uV, 5.3 dB apart against the
-1.5 dB allowed, so the row stands in `signoff/pending`. The same gap shows at 10 MHz spacing in the linearity
-record below. The one-tone curve is right (within 1.6% of `compress`), so the two-tone products are larger than a
-memoryless odd curve fitted to one tone implies. Longer settling, a capacitor on `vg` and the `vgsw` capacitor
-taken off did not close it (doc/failures.md, "The model's third-order products read low"). The planted fault
+`model_im3` runs its two-tone transient with 100 ns of settling, because the quarter-period shift that separates
+the products starts the first tone at its peak and the couplers take 53 ns to settle that step. At tt the model
+gave 302.9 uV and 274.6 uV where the whole mixer read 320.8 uV and 302.0 uV, 0.82 dB apart (the model run above).
+With magnitudes alone the model had given 201 uV and 182 uV (doc/failures.md, "The model's third-order products
+read low"). The planted fault
 `tests/faults/model_first_curve.patch` gives the model the first model's curve, the transconductor's drain current
 alone, which expands where the transistors compress; `model_compression` must fail it. The fault
 `tests/faults/replica_two_fifths.patch` sizes the transconductor replica at two fifths, so the pair runs at about
@@ -351,14 +354,13 @@ lowest level. The table is from `python -m sutmix.linearity --read` after the ru
 
 | Corner | IM3 slope | IIP3, transistors | IIP3, model | Input 1 dB point, transistors | Input 1 dB point, model |
 |---|---|---|---|---|---|
-| tt_1v20_27c | 2.97 | 3.71 dBm | 5.64 dBm (+1.94 dB, miss) | -3.83 dBm (288 mV) | -3.87 dBm (-0.03 dB) |
-| ss_1v08_m40c | 2.97 | 1.93 dBm | 5.40 dBm (+3.47 dB, miss) | -7.00 dBm (200 mV) | -6.73 dBm (+0.27 dB) |
-| ff_1v32_105c | 2.98 | 6.22 dBm | 6.49 dBm (+0.27 dB) | -1.57 dBm (373 mV) | -1.61 dBm (-0.04 dB) |
+| tt_1v20_27c | 2.97 | 3.71 dBm | 4.00 dBm (+0.30 dB) | -3.83 dBm (288 mV) | -3.87 dBm (-0.03 dB) |
+| ss_1v08_m40c | 2.97 | 1.93 dBm | 2.87 dBm (+0.94 dB) | -7.00 dBm (200 mV) | -6.73 dBm (+0.27 dB) |
+| ff_1v32_105c | 2.98 | 6.22 dBm | 6.46 dBm (+0.24 dB) | -1.57 dBm (373 mV) | -1.62 dBm (-0.04 dB) |
 
-The model's 1 dB point agrees within 0.3 dB at every corner. Its IIP3 agrees at ff and misses by
-1.94 dB at tt and 3.47 dB at ss, against the 1.5 dB aimed at, which is the same two-tone gap that `model_im3`
-shows. The IIP3 stretch row is therefore judged on a model that reads 2 dB to 3.5 dB high at tt and ss; the
-transistors' own IIP3 is still above its 0 dBm goal at every corner (1.93 dBm at ss).
+The model's 1 dB point agrees within 0.3 dB and its IIP3 within 1 dB at every corner, against the 1.5 dB aimed
+at. The model reads high by 0.24 dB to 0.94 dB, and the transistors' own IIP3 is above its 0 dBm goal at every
+corner (1.93 dBm at ss). With the earlier fit on magnitudes the model read 1.94 dB high at tt and 3.47 dB at ss.
 
 ## Trim logic flow
 

@@ -90,7 +90,7 @@ taken from block benches around the extracted core at the same corner. Sign-off 
 | Start-up, every bias line within 1% after a 1 us supply ramp (at most 2 us) | extracted | 1.42 us | 1.37 us | 1.51 us |
 | Model gain less transistor gain (at most 0.5 dB) | model and extracted | 0.105 dB | 0.126 dB | 0.077 dB |
 | IIP3 in 100 ohm differential (stretch, at least 0 dBm) | extracted, `make linearity` | 3.71 dBm | 1.93 dBm | 6.22 dBm |
-| IIP3 in 100 ohm differential | model | 5.6 dBm | 5.4 dBm | 6.5 dBm |
+| IIP3 in 100 ohm differential | model | 4.0 dBm | 2.9 dBm | 6.5 dBm |
 | Input 1 dB compression point | extracted, `make linearity` | 288 mV (-3.8 dBm) | 200 mV (-7.0 dBm) | 373 mV (-1.6 dBm) |
 | DSB noise figure (stretch, at most 14 dB) | estimate from .noise, extracted | 6.9 dB | 5.5 dB | 8.5 dB |
 | Trim logic at 50 MHz, worst setup slack at the slow corner, 5% derate | OpenROAD flow | 8.98 ns | | |
@@ -105,9 +105,9 @@ samples the step's mean plus 4 sigma is 1.488 mV at fast, -40 C, 1.32 V, and the
 The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one way and then the other at half the LO swing measured at its gates, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by G_held^2 / (2 G_conv^2), with the conversion gain G_conv measured in the same bench (pi^2/8 for an ideal commutator), and the gate-bias resistors counted at 2.45 GHz.
 
 The model agrees with the transistors on gain (within 0.13 dB), on compression at 100 mV and 300 mV (within
-1.6%) and on the 1 dB point (within 0.3 dB). Its two-tone products read low: 5.3 dB at tt with tones 50 MHz
-apart, and its IIP3 1.9 dB high at tt and 3.5 dB high at ss against `make linearity`. That is an open item of
-this release, so the IIP3 in the table above is the transistors'.
+1.6%), on the 1 dB point (within 0.3 dB), on the two-tone products at tt with tones 50 MHz apart (0.82 dB) and on
+IIP3 against `make linearity` (within 0.94 dB, the model reading high). Its gain curve is complex, because the
+gain turns by 0.77 degrees at 100 mV, and the two-tone products follow that turn as well as the gain's fall.
 
 Sign-off status: `signoff run signoff/sutmix_core.toml` ends in `SIGNOFF PASS`, and `signoff/sutmix.toml` ends in
 `SIGNOFF OPEN` with the model's two-tone row on the pending list (README, "Release run").
@@ -121,7 +121,7 @@ and the 15 to 16 carry), measured on the previous release's circuit and not repe
 | Record | Result |
 |---|---|
 | Offset after the search, 1000 parts | sigma 0.78 mV, worst 3.02 mV, 1000 of 1000 within 5 mV, codes 8 to 20 |
-| Input 1 dB compression point | 287 mV at tt, 206 mV at ss, 372 mV at ff, peak differential |
+| Input 1 dB compression point | 287 mV at tt, 206 mV at ss, 371 mV at ff, peak differential |
 | LO at the IF output from the quad-source current difference (40 seeds, 10.64 uA sigma) | 1.00 mV sigma, worst 2.01 mV |
 
 ## Curves
@@ -137,7 +137,7 @@ and the one-tone points of `make linearity` (`make model`).
 ![Gain against amplitude](gain_vs_amplitude.png)
 
 Fundamental and IM3 per tone against input level, tones 10 MHz apart, from the model with the two-tone points of
-`make linearity` (`make model`). The transistors' products lie above the model's at tt and ss.
+`make linearity` (`make model`). The transistors' products lie up to 1.9 dB above the model's at ss.
 
 ![Two tones](model_two_tone.png)
 
