@@ -119,9 +119,9 @@ One item stays open in `signoff/pending`. The DAC chain's mirror pairs are not i
 at gm/ID 6 do not fit under 1.08 V at 105 C. The trim step and reach that it puts at risk are held on their
 24-sample spread instead (Mismatch record).
 
-`make typ` at tt_1v20_27c around the previous release's extracted core (not rerun on this one) gave 8.92 dB against 11.26 dB for (2/pi) gm RL, with
-gm = 12.8 mS of one transconductor device at 1.04 mA (schematic operating point) and RL = 448 ohm from the kit's
-rppd. The 2.3 dB difference is the RF coupler and pin loss (1.0 dB from `make review`), the LO slope and the
+`make typ` at tt_1v20_27c around this release's extracted core (commit 29ae766) gave 8.31 dB against 10.62 dB for
+(2/pi) gm RL, with gm = 11.91 mS of one transconductor device at 0.925 mA (schematic operating point) and
+RL = 448 ohm from the kit's rppd. The 2.3 dB difference is the RF coupler and pin loss (1.0 dB from `make review`), the LO slope and the
 capacitance at the quad's sources, the output conductance of the short switches (the LO-on load is near
 410 ohm), and the IF pole.
 
@@ -466,7 +466,7 @@ supplies the blocks itself.
 
 `make model` and `make linearity` were run in the work tree on commit 2362531. `make model` rewrote
 `doc/gain_vs_amplitude.png`, `doc/model_two_tone.png` and `doc/gain_vs_if.png` with the linearity points beside
-the model. `doc/typ_spectrum.png`, `doc/offset_vs_code.png` and `doc/gmid.png` were not remade on this release.
+the model. `make typ` remade `doc/typ_spectrum.png`. `doc/offset_vs_code.png` and `doc/gmid.png` were not remade on this release.
 
 ## Layout of the project
 

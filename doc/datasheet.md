@@ -146,7 +146,7 @@ IF offset against trim code, previous release's extracted core at tt with the LO
 
 ![Offset against code](offset_vs_code.png)
 
-IF spectrum at tt around the previous release's extracted core (`make typ`, not rerun on this release), two RF tones of 1 mV at 2.45 GHz and 2.55 GHz.
+IF spectrum at tt around this release's extracted core (`make typ`), two RF tones of 1 mV at 2.45 GHz and 2.55 GHz.
 
 ![IF spectrum](typ_spectrum.png)
 
