@@ -466,7 +466,7 @@ supplies the blocks itself.
 
 `make model` and `make linearity` were run in the work tree on commit 2362531. `make model` rewrote
 `doc/gain_vs_amplitude.png`, `doc/model_two_tone.png` and `doc/gain_vs_if.png` with the linearity points beside
-the model. `make typ` remade `doc/typ_spectrum.png`. `doc/offset_vs_code.png` and `doc/gmid.png` were not remade on this release.
+the model. `make typ` remade `doc/typ_spectrum.png`, and `make gmid` wrote `doc/gmid.png` again unchanged. `doc/offset_vs_code.png` was not remade on this release.
 
 ## Layout of the project
 
