@@ -268,9 +268,10 @@ The DAC rows are from `make mc` (`python -m sutmix.mc --only dac --jobs 2`) on t
 documents. The 15 to 16 step is reported only. Its worst sample (1.576 mV) is wider than the
 1.5 mV step limit, which applies to the average step.
 
-The `lo_leak` record on 100 seeds was not rerun on this release's circuit. On the previous release's drawn core
-it gave 1.29 mV mean, 0.65 mV sigma and 3.75 mV worst of LO at the IF output (at most 10 mV), and a raw IF offset
-of -0.43 mV mean and 2.63 mV sigma.
+The `lo_leak` record on 100 seeds (`python -m sutmix.mc --only lo_leak --jobs 2`, on commit 29ae766) gave
+0.88 mV mean, 0.60 mV sigma and 2.48 mV worst of LO at the IF output (at most 10 mV), so a mean plus 4 sigma of
+3.29 mV, and a raw IF offset of -0.97 mV mean, 2.63 mV sigma and -7.58 mV worst. The previous release's drawn core
+gave 1.29 mV mean, 0.65 mV sigma and 3.75 mV worst of LO.
 
 ## Model
 
@@ -334,11 +335,12 @@ alone, which expands where the transistors compress; `model_compression` must fa
 `tests/faults/replica_two_fifths.patch` sizes the transconductor replica at two fifths, so the pair runs at about
 half its current, and is aimed at `model_gain_typ`.
 
-`make model` also runs the long records on the model, in the same run. The trim over 1000 parts, drawn with a
-fixed seed from the measured raw offset, comparator threshold, step and 15 to 16 carry, left a residual of
-0.776 mV sigma, worst 3.02 mV, with all 1000 parts within 5 mV and codes from 8 to 20. The raw offset, threshold
-and step spreads it draws from are those of `sutmix/mismatch.toml`, which names the runs that gave them; those
-runs were made on the previous release's circuit and were not repeated. The quad-source DC current difference
+`make model` also runs the long records on the model. The trim over 1000 parts, drawn with a fixed seed from the
+measured raw offset, comparator threshold, step and 15 to 16 carry, left a residual of 0.759 mV sigma, worst
+2.73 mV, with all 1000 parts within 5 mV and codes from 8 to 20 (`python -m sutmix.model_records --read` after the
+`lo_leak` record above). The spreads it draws from are those of `sutmix/mismatch.toml`, which names the runs that
+gave them. The raw offset is this release's, and the threshold and step were measured on the previous release's
+circuit and were not repeated. The quad-source DC current difference
 over 40 seeds (schematic core, tt) has 10.64 uA sigma, which through the IF load at the LO frequency gives
 1.00 mV sigma of LO at the output, worst 2.01 mV.
 

@@ -114,13 +114,14 @@ Sign-off status: `signoff run signoff/sutmix_core.toml` ends in `SIGNOFF PASS`, 
 
 ### Long records from the model
 
-`make model` on this release. The trim record draws 1000 parts from the mismatch in `sutmix/mismatch.toml` (raw
-offset mean -0.43 mV and sigma 2.63 mV, comparator threshold sigma 0.656 mV, step 1.374 mV with sigma 0.014 mV
-and the 15 to 16 carry), measured on the previous release's circuit and not repeated, with a fixed seed.
+`make model` on this release. The trim record draws 1000 parts with a fixed seed from the mismatch in
+`sutmix/mismatch.toml`: the raw offset of this release (mean -0.97 mV, sigma 2.63 mV, 100 seeds), and the
+comparator threshold (sigma 0.656 mV), the step (1.374 mV, sigma 0.014 mV) and the 15 to 16 carry measured on the
+previous release's circuit and not repeated.
 
 | Record | Result |
 |---|---|
-| Offset after the search, 1000 parts | sigma 0.78 mV, worst 3.02 mV, 1000 of 1000 within 5 mV, codes 8 to 20 |
+| Offset after the search, 1000 parts | sigma 0.76 mV, worst 2.73 mV, 1000 of 1000 within 5 mV, codes 8 to 20 |
 | Input 1 dB compression point | 287 mV at tt, 206 mV at ss, 371 mV at ff, peak differential |
 | LO at the IF output from the quad-source current difference (40 seeds, 10.64 uA sigma) | 1.00 mV sigma, worst 2.01 mV |
 
