@@ -42,14 +42,20 @@ let nvs_margin_v = abs(@n.xdut.xbias.xnvs.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbia
 let pref_margin_v = abs(@n.xdut.xbias.xpref.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpref.nsg13_lv_pmos[vdss])
 let ptail_margin_v = abs(@n.xdut.xbias.xptail.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xptail.nsg13_lv_pmos[vdss])
 let pcas_margin_v = abs(@n.xdut.xbias.xpcas.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpcas.nsg13_lv_pmos[vdss])
-let pb1_margin_v = abs(@n.xdut.xbias.xpb1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpb1.nsg13_lv_pmos[vdss])
-let pb2_margin_v = abs(@n.xdut.xbias.xpb2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpb2.nsg13_lv_pmos[vdss])
-let nbr_margin_v = abs(@n.xdut.xbias.xnbr.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnbr.nsg13_lv_nmos[vdss])
-let nbc_margin_v = abs(@n.xdut.xbias.xnbc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnbc.nsg13_lv_nmos[vdss])
 let nd_margin_v = abs(@n.xdut.xbias.xnd.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnd.nsg13_lv_nmos[vdss])
-let ndc_margin_v = abs(@n.xdut.xbias.xndc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xndc.nsg13_lv_nmos[vdss])
 let pdr_margin_v = abs(@n.xdut.xbias.xpdr.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpdr.nsg13_lv_pmos[vdss])
 let pdac_margin_v = abs(@n.xdut.xbias.xpdac.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpdac.nsg13_lv_pmos[vdss])
+let nmain_margin_v = abs(@n.xdut.xbias.xnmain.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnmain.nsg13_lv_nmos[vdss])
+let pmain_margin_v = abs(@n.xdut.xbias.xpmain.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpmain.nsg13_lv_pmos[vdss])
+let pbase_margin_v = abs(@n.xdut.xbias.xpbase.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpbase.nsg13_lv_pmos[vdss])
+let nbase_margin_v = abs(@n.xdut.xbias.xnbase.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnbase.nsg13_lv_nmos[vdss])
+let ntb_margin_v = abs(@n.xdut.xbias.xntb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xntb.nsg13_lv_nmos[vdss])
+let ptb_margin_v = abs(@n.xdut.xbias.xptb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xptb.nsg13_lv_pmos[vdss])
+let pta_margin_v = abs(@n.xdut.xbias.xpta.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpta.nsg13_lv_pmos[vdss])
+let pia_margin_v = abs(@n.xdut.xbias.xpia.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpia.nsg13_lv_pmos[vdss])
+let pib_margin_v = abs(@n.xdut.xbias.xpib.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpib.nsg13_lv_pmos[vdss])
+let nma_margin_v = abs(@n.xdut.xbias.xnma.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnma.nsg13_lv_nmos[vdss])
+let nmb_margin_v = abs(@n.xdut.xbias.xnmb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xnmb.nsg13_lv_nmos[vdss])
 let pwref_margin_v = abs(@n.xdut.xbias.xpwref.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpwref.nsg13_lv_pmos[vdss])
 let pw1_margin_v = abs(@n.xdut.xbias.xpw1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpw1.nsg13_lv_pmos[vdss])
 let pw2_margin_v = abs(@n.xdut.xbias.xpw2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpw2.nsg13_lv_pmos[vdss])
@@ -61,10 +67,16 @@ let lobuf_ref_margin_v = abs(@n.xdut.xlobuf.xref.nsg13_lv_nmos[vds]) - abs(@n.xd
 let lobuf_tail_margin_v = abs(@n.xdut.xlobuf.xtail.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlobuf.xtail.nsg13_lv_nmos[vdss])
 let lobuf_bias_margin_v = abs(@n.xdut.xlobuf.xbias.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlobuf.xbias.nsg13_lv_nmos[vdss])
 print nref_margin_v np_margin_v nw_margin_v nvs_margin_v pref_margin_v ptail_margin_v
-print pcas_margin_v pb1_margin_v pb2_margin_v nbr_margin_v nbc_margin_v nd_margin_v
-print ndc_margin_v pdr_margin_v pdac_margin_v pwref_margin_v pw1_margin_v pw2_margin_v
+print pcas_margin_v nd_margin_v pdr_margin_v pdac_margin_v nmain_margin_v pmain_margin_v
+print pbase_margin_v nbase_margin_v ntb_margin_v ptb_margin_v pta_margin_v pia_margin_v
+print pib_margin_v nma_margin_v nmb_margin_v pwref_margin_v pw1_margin_v pw2_margin_v
 print nsr_margin_v nsc_margin_v ncas_margin_v ngr_margin_v lobuf_ref_margin_v lobuf_tail_margin_v
 print lobuf_bias_margin_v
+let nref_gmid = @n.xdut.xbias.xnref.nsg13_lv_nmos[gm] / abs(@n.xdut.xbias.xnref.nsg13_lv_nmos[ids])
+let nd_gmid = @n.xdut.xbias.xnd.nsg13_lv_nmos[gm] / abs(@n.xdut.xbias.xnd.nsg13_lv_nmos[ids])
+let pdr_gmid = @n.xdut.xbias.xpdr.nsg13_lv_pmos[gm] / abs(@n.xdut.xbias.xpdr.nsg13_lv_pmos[ids])
+let pdac_gmid = @n.xdut.xbias.xpdac.nsg13_lv_pmos[gm] / abs(@n.xdut.xbias.xpdac.nsg13_lv_pmos[ids])
+print nref_gmid nd_gmid pdr_gmid pdac_gmid
 save v(ifp) v(ifn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) i(visp) i(visn) i(visr)
 tran 5p 40n 20n 5p
 linearize v(ifp) v(ifn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) i(visp) i(visn) i(visr)

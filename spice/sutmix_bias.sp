@@ -2,37 +2,52 @@
 .subckt sutmix_bias vdd vss ibias vg vgsw vbp itail idac
 
 * reference from the ibias pin
-xrref ibias nr vss rppd w=1u l=16.3u b=0
-xnref nr ibias vss vss sg13_lv_nmos w=24u l=17u ng=4
-* The 4.25 kohm shift holds the drain 85 mV below the gate, where the DAC copy's cascode can hold xnd at
-* 1.08 V and 105 C. A cascode here would need its own Vdsat under this gate voltage, which does not fit.
+xrref ibias nr vss rppd w=1u l=28.9u b=0
+xnref nr ibias vss vss sg13_lv_nmos w=10u l=17u ng=2
+* 7.5 kohm holds the drain 0.15 V below the gate, which leaves the DAC chain's PMOS pair its room at 1.08 V
+
+* base unit of the mirror outputs
+xnmain pm ibias vss vss sg13_lv_nmos w=10u l=17u ng=2
+xpmain pm pm vdd vdd sg13_lv_pmos w=80u l=4u ng=16
+xpbase ibase pm vdd vdd sg13_lv_pmos w=80u l=4u ng=16
+xrbase ibase nbase vss rppd w=1u l=16.3u b=0
+xnbase nbase ibase vss vss sg13_lv_nmos w=24u l=17u ng=4
+* The outputs need the weak-inversion unit's low gate voltage for their drain room, so they take the pin's
+* current through this copy instead of sharing the gate of xnref.
 
 * NMOS mirror outputs, one unit each
-xnp vbp ibias vss vss sg13_lv_nmos w=24u l=17u ng=4
-xnw nbw ibias vss vss sg13_lv_nmos w=24u l=17u ng=4
-xnvs vg ibias vss vss sg13_lv_nmos w=3u l=1u ng=1
+xnp vbp ibase vss vss sg13_lv_nmos w=24u l=17u ng=4
+xnw nbw ibase vss vss sg13_lv_nmos w=24u l=17u ng=4
+xnvs vg ibase vss vss sg13_lv_nmos w=3u l=1u ng=1
 * short, so it keeps saturation at vg where a unit would not; its current is not critical
 
-* PMOS mirror (vbp line): bleed, tail, replica and cascode-line currents
+* PMOS mirror (vbp line): bleed, tail and replica currents
 xpref vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1
 xptail itail vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1
 xpcas vga vbp vdd vdd sg13_lv_pmos w=52.8u l=1u ng=11
 * eleven units: the replica's 200 uA and about one more for the vg shift
-xpb1 tb vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1
-xpb2 vcd vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1
-
-* DAC cascode line
-xrb tb sb vss rppd w=1u l=16.3u b=0
-xnbr sb tb vss vss sg13_lv_nmos w=48u l=17u ng=8
-* twice the reference at twice its current, so sb sits at the reference's drain
-xnbc vcd vcd sb vss sg13_lv_nmos w=80u l=2u ng=16
 
 * DAC reference chain
-xnd nd ibias vss vss sg13_lv_nmos w=24u l=17u ng=4
-xndc pdr vcd nd vss sg13_lv_nmos w=80u l=2u ng=16
-xpdr pdr pdr vdd vdd sg13_lv_pmos w=160u l=8u ng=32
-xpdac idac pdr vdd vdd sg13_lv_pmos w=305.8u l=8u ng=64
-* 1.911 to 1, which centres the trim step between the two crossings
+xnd nd ibias vss vss sg13_lv_nmos w=10u l=17u ng=2
+xpdr nd pdr vdd vdd sg13_lv_pmos w=18.8u l=6u ng=4
+xpdac idac pdr vdd vdd sg13_lv_pmos w=36.3u l=6u ng=8
+* Both pairs run at gm/ID 5.8 at ss_1v08_m40c, their highest. xpdac against xpdr centres the trim step between
+* the two crossings.
+
+* drain regulation of xnd
+xntb tb ibase vss vss sg13_lv_nmos w=4u l=17u ng=1
+xptb tb tb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+xpta tail tb vdd vdd sg13_lv_pmos w=40u l=2u ng=10
+xpia vcd nd tail vdd sg13_lv_pmos w=40u l=1u ng=16
+xpib pdr nr tail vdd sg13_lv_pmos w=40u l=1u ng=16
+xnma vcd vcd vss vss sg13_lv_nmos w=2u l=4u ng=1
+xnmb pdr vcd vss vss sg13_lv_nmos w=2u l=4u ng=1
+* The amplifier drives the PMOS gates so that xnd's drain sits at xnref's drain. A cascode over xnd and a PMOS
+* diode do not fit in 1.08 V with both pairs in strong inversion, and an unregulated drain moves the copy with
+* the supply.
+xrz nd cz vss rppd w=1u l=38u b=0
+xcc cz pdr cap_cmim w=45u l=45u
+* Miller compensation: the PMOS gates' capacitance sets the second pole, and 9.9 kohm cancels the zero
 
 * vgsw: switch replica on the V_X resistor
 xpwref nbw nbw vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
