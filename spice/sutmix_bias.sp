@@ -7,7 +7,7 @@ xnref nr ibias vss vss sg13_lv_nmos w=10u l=17u ng=2
 * 7.5 kohm holds the drain 0.15 V below the gate, which leaves the DAC chain's PMOS pair its room at 1.08 V
 
 * base unit of the mirror outputs
-xnmain pm ibias vss vss sg13_lv_nmos w=10u l=17u ng=2
+xnmain pm ibias vss vss sg13_lv_nmos w=9.8u l=17u ng=2
 xpmain pm pm vdd vdd sg13_lv_pmos w=80u l=4u ng=16
 xpbase ibase pm vdd vdd sg13_lv_pmos w=80u l=4u ng=16
 xrbase ibase nbase vss rppd w=1u l=16.3u b=0
