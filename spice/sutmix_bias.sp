@@ -36,10 +36,10 @@ xpdac idac pdr vdd vdd sg13_lv_pmos w=36.3u l=6u ng=8
 
 * drain regulation of xnd
 xntb tb ibase vss vss sg13_lv_nmos w=4u l=17u ng=1
-xptb tb tb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-xpta tail tb vdd vdd sg13_lv_pmos w=40u l=2u ng=10
-xpia vcd nd tail vdd sg13_lv_pmos w=40u l=1u ng=16
-xpib pdr nr tail vdd sg13_lv_pmos w=40u l=1u ng=16
+xptb tb tb vdd vdd sg13_lv_pmos w=64u l=2u ng=16
+xpta tail tb vdd vdd sg13_lv_pmos w=80u l=2u ng=20
+xpia vcd nd tail vdd sg13_lv_pmos w=20u l=1u ng=8
+xpib pdr nr tail vdd sg13_lv_pmos w=20u l=1u ng=8
 xnma vcd vcd vss vss sg13_lv_nmos w=2u l=4u ng=1
 xnmb pdr vcd vss vss sg13_lv_nmos w=2u l=4u ng=1
 * The amplifier drives the PMOS gates so that xnd's drain sits at xnref's drain. A cascode over xnd and a PMOS
