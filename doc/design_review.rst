@@ -235,12 +235,13 @@ wiring, bias or model branch of this work before the three were merged, the row 
      - With 24 samples at fast, -40 C, 1.32 V the step passed 1.5 mV on two. The DAC reference pair ran at
        gm/ID 13, and the finger merge lumped each bit's units into one device.
      - trim_lsb over the specified range
-     - Larger, longer and drain-matched DAC chain (reference 24/17 um with a level shift, PMOS pair 160/8 um and
-       305.8/8 um), the step re-centred, the DAC units kept one device a finger in the merged netlist. The pairs
-       still run at gm/ID 8.7 (NMOS) and 13.6 (PMOS) at the slow cold corner, because strong inversion in both
-       needs about 1.19 V at slow, 105 C, 1.08 V. That part stays open in ``signoff/pending``.
+     - Both pairs of the DAC chain in strong inversion (NMOS 10/17 um, PMOS 18.8/6 um and 36.3/6 um, gm/ID at
+       most 5.8 at every corner and crossing), with the copy's drain held at the reference's by a small
+       amplifier in place of a cascode, which does not fit at 1.08 V and 105 C. The step re-centred, and the DAC
+       units kept one device a finger in the merged netlist.
      - ``make mc`` (``dac`` on 24 samples at both crossings, mean and sigma against the limits, see the README),
-       the six-sample own rows, and ``tests/test_merge_fingers.py``.
+       the six-sample own rows, ``tests/test_merge_fingers.py``, and ``headroom``, which prints the chain's
+       gm/ID and margins.
    * - D2
      - The model's gain could not fail: its efficiency and load came from whole-mixer runs, so gm cancelled.
      - model_gain passes by construction

@@ -88,12 +88,16 @@ Every current is a mirror of `ibias`, which the chip makes as a reference voltag
 that sets performance is such a current through an rppd. The replica mirror in `sutmix_bias` puts the quad's
 sources at V_X = 0.28 V at the LO crossings (a diode-connected switch replica on an rppd makes `vgsw`, decoupled
 by a 2.4 pF MIM capacitor against the 2LO current from the quad's gates) and copies the transconductor current
-1:5 through a cascode. That cascode and the DAC chain's cascodes have their own line, `vcas`, made by the same
+1:5 through a cascode. That cascode has its own line, `vcas`, made by the same
 switch replica on a larger resistor, so the replica's drain sits at the quad sources' average with the LO on
 (about 1.45 V_X) and the copy is 5 within 1.2% over the corners and crossings. PMOS bleeds of 0.3 mA a side feed
-the quad's sources, so the loads carry 0.7 mA. The DAC has its own chain from `ibias`: a 24/17 um reference with a
-level shift, its copy held at the reference's drain voltage by a cascode replica, and a long PMOS pair (160/8 um
-and 305.8/8 um) whose ratio centres the trim step between the two crossings. Dump switches steer each bit's idle
+the quad's sources, so the loads carry 0.7 mA. The DAC has its own chain from `ibias`, with both mirror pairs in
+strong inversion (gm/ID at most 5.8 at every corner and crossing): a 10/17 um NMOS reference whose drain sits
+0.15 V below its gate, its copy, and a PMOS pair (18.8/6 um and 36.3/6 um) whose ratio centres the trim step
+between the two crossings. There is no room for a cascode over the NMOS copy at 1.08 V and 105 C, so a small
+PMOS-input amplifier drives the PMOS gates and holds the copy's drain at the reference's drain, with a Miller RC
+(9.9 kohm, 3 pF) from that drain. The other NMOS mirror outputs need a lower gate voltage for their drain room, so
+they take the pin's current through a 1:1 copy into a weak-inversion 24/17 um unit. Dump switches steer each bit's idle
 units to vdd, so every unit stays in saturation and a code step settles without a tail. The LO buffer's tail is
 four times the first design's width, with a reference whose drain is matched by a resistor shift, so it keeps
 saturation at every corner and crossing.
@@ -115,9 +119,8 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so `ben
 thermal noise in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on
 the schematic, but their run folders show the extracted core in the netlist they simulated.
 
-One item stays open in `signoff/pending`. The DAC chain's mirror pairs are not in strong inversion, because both
-at gm/ID 6 do not fit under 1.08 V at 105 C. The trim step and reach that it puts at risk are held on their
-24-sample spread instead (Mismatch record).
+Nothing stays open in `signoff/pending`. The trim step and reach have thin margins at two crossings, so they are
+held on their 24-sample spread as well (Mismatch record).
 
 `make typ` at tt_1v20_27c around this release's extracted core (commit 29ae766) gave 8.31 dB against 10.62 dB for
 (2/pi) gm RL, with gm = 11.91 mS of one transconductor device at 0.925 mA (schematic operating point) and
@@ -198,35 +201,54 @@ caught by LVS.
 ## Crossings
 
 `make crossings` runs the short benches once, without mismatch, around the extracted core at five crossings of
-process, passives, supply and temperature. The tables are from that command on the commit before this release's
-documents. The power is at each crossing's own supply.
+process, passives, supply and temperature. The tables are from that command on commit 78d59c4, the code of
+this release. The power is at each crossing's own supply.
 
 | Crossing | Gain | 200 MHz flatness | Power | Gain change at 100 mV | Reach | Step | 15 to 16 step | LO at IF | IF offset |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, wcs passives, 1.08 V, 105 C | 6.21 dB | 0.94 dB | 4.18 mW | 0.102 dB | 20.57 mV | 1.327 mV | 1.332 mV | 0.051 mV | -0.67 mV |
-| ff, bcs passives, 1.32 V, -40 C | 10.00 dB | 0.52 dB | 7.18 mW | 0.113 dB | 22.57 mV | 1.456 mV | 1.464 mV | 0.095 mV | -0.73 mV |
-| ff, bcs passives, 1.08 V, 105 C | 5.84 dB | 0.53 dB | 5.21 mW | 0.108 dB | 21.15 mV | 1.365 mV | 1.372 mV | 0.076 mV | -0.69 mV |
-| ss, bcs passives, 1.08 V, -40 C | 9.40 dB | 0.52 dB | 5.16 mW | 0.136 dB | 21.34 mV | 1.377 mV | 1.385 mV | 0.073 mV | -0.69 mV |
-| ff, wcs passives, 1.32 V, 105 C | 6.82 dB | 0.95 dB | 5.71 mW | 0.094 dB | 21.74 mV | 1.403 mV | 1.408 mV | 0.062 mV | -0.71 mV |
+| ss, wcs passives, 1.08 V, 105 C | 6.14 dB | 0.94 dB | 4.14 mW | 0.101 dB | 20.64 mV | 1.332 mV | 1.337 mV | 0.050 mV | -0.67 mV |
+| ff, bcs passives, 1.32 V, -40 C | 10.14 dB | 0.51 dB | 7.34 mW | 0.115 dB | 22.54 mV | 1.455 mV | 1.463 mV | 0.099 mV | -0.73 mV |
+| ff, bcs passives, 1.08 V, 105 C | 5.83 dB | 0.53 dB | 5.21 mW | 0.108 dB | 21.17 mV | 1.366 mV | 1.373 mV | 0.076 mV | -0.69 mV |
+| ss, bcs passives, 1.08 V, -40 C | 9.31 dB | 0.52 dB | 5.10 mW | 0.133 dB | 21.55 mV | 1.391 mV | 1.399 mV | 0.072 mV | -0.70 mV |
+| ff, wcs passives, 1.32 V, 105 C | 6.94 dB | 0.95 dB | 5.83 mW | 0.096 dB | 21.69 mV | 1.400 mV | 1.405 mV | 0.064 mV | -0.71 mV |
 
-The gain keeps at least 0.84 dB over its 5 dB limit at every crossing (5.84 dB at fast, 1.08 V, 105 C). It fell
+The gain keeps at least 0.83 dB over its 5 dB limit at every crossing (5.83 dB at fast, 1.08 V, 105 C). It fell
 by 0.4 dB to 0.8 dB against the previous release, because the transconductor now copies its replica 5 to 1 as
-designed instead of 5.5 to 1.
+designed instead of 5.5 to 1. The regulated DAC chain moved it by at most 0.14 dB, because the other mirror
+outputs now take `ibias` through a 1:1 copy whose ratio runs from 0.986 to 1.027 over the corners.
 
 `headroom` reads VDS - VDSAT of every mirror and cascode in the bias and the LO buffer, the transconductor's bias
 current over its replica's (from sense copies in the testbench), and the LO at the quad's gates.
 
 | Crossing | Copy ratio | Least VDS - VDSAT | On | Least on-switch Vds | LO at the gates |
 |---|---|---|---|---|---|
-| ss, wcs passives, 1.08 V, 105 C | 4.951 | 34 mV | LO buffer tail | 0.234 V | 492 mV |
-| ff, bcs passives, 1.32 V, -40 C | 5.047 | 114 mV | mirror cascode (xncas) | 0.289 V | 589 mV |
-| ff, bcs passives, 1.08 V, 105 C | 4.950 | 26 mV | vg shift sink (xnvs) | 0.231 V | 496 mV |
-| ss, bcs passives, 1.08 V, -40 C | 5.002 | 26 mV | DAC copy cascode (xndc) | 0.174 V | 519 mV |
-| ff, wcs passives, 1.32 V, 105 C | 4.996 | 29 mV | DAC line replica (xnbr) | 0.380 V | 519 mV |
+| ss, wcs passives, 1.08 V, 105 C | 4.952 | 35 mV | DAC amplifier tail (xpta) | 0.242 V | 487 mV |
+| ff, bcs passives, 1.32 V, -40 C | 5.042 | 108 mV | DAC reference (xnref) | 0.269 V | 598 mV |
+| ff, bcs passives, 1.08 V, 105 C | 4.951 | 26 mV | vg shift sink (xnvs) | 0.232 V | 495 mV |
+| ss, bcs passives, 1.08 V, -40 C | 5.002 | 37 mV | LO buffer tail | 0.185 V | 512 mV |
+| ff, wcs passives, 1.32 V, 105 C | 4.990 | 9 mV | DAC amplifier input (xpib) | 0.365 V | 525 mV |
 
-Every device keeps saturation at every crossing, and the copy stays within 1% of 5. On the bias branch before the
+Every device keeps saturation at every crossing, and the copy stays within 1% of 5. The thinnest margin is the
+DAC amplifier's input pair at fast, 1.32 V, 105 C with slow passives (9.5 mV). It is not a mirror, and there it
+only lowers the amplifier's gain, which the regulated drain's 1.3 mV to 4.1 mV error in a 5% `ibias` step run
+leaves room for. A 16 um input pair would give it about 20 mV for about 10 mV less on the amplifier's tail at
+slow, 105 C, 1.08 V, and was not tried. On the bias branch before the
 layout merge, `headroom` at the three corners read copy ratios of 5.014 (tt), 5.004 (ss) and 5.001 (ff), the LO
 buffer tail at least 51 mV from triode at ss, and 554 mV, 517 mV and 536 mV at the gates.
+
+`headroom` also prints the gm/ID of the DAC chain's two mirror pairs from each device's own operating point. The
+corners are from `headroom` runs on commit 4ce6e6c, the crossings from `make crossings` above.
+
+| Point | NMOS pair (xnref, xnd) | PMOS pair (xpdr, xpdac) |
+|---|---|---|
+| tt_1v20_27c | 4.47 | 4.87, 4.87 |
+| ss_1v08_m40c | 5.79 | 5.82, 5.81 |
+| ff_1v32_105c | 3.35 | 4.09, 4.08 |
+| ss, wcs passives, 1.08 V, 105 C | 3.64 | 4.45, 4.36 |
+| ff, bcs passives, 1.32 V, -40 C | 5.42 | 5.19, 5.19 |
+| ff, bcs passives, 1.08 V, 105 C | 3.35 | 4.06, 4.00 |
+| ss, bcs passives, 1.08 V, -40 C | 5.25 | 5.24, 5.22 |
+| ff, wcs passives, 1.32 V, 105 C | 3.68, 3.69 | 4.54, 4.54 |
 
 ## Start-up
 
@@ -239,11 +261,11 @@ with the LO on. The own row `startup` holds the settling within
 
 | Point | Settled | Last line | 2LO ripple on `vgsw`, peak to peak |
 |---|---|---|---|
-| ss, wcs passives, 1.08 V, 105 C | 1.60 us | `idac` | 0.63 mV |
-| ff, bcs passives, 1.32 V, -40 C | 1.29 us | `idac` | 0.78 mV |
-| ff, bcs passives, 1.08 V, 105 C | 1.51 us | `idac` | 0.62 mV |
-| ss, bcs passives, 1.08 V, -40 C | 1.30 us | `idac` | 1.04 mV |
-| ff, wcs passives, 1.32 V, 105 C | 1.59 us | `idac` | 0.52 mV |
+| ss, wcs passives, 1.08 V, 105 C | 1.74 us | `idac` | 0.64 mV |
+| ff, bcs passives, 1.32 V, -40 C | 1.18 us | `gp` | 0.77 mV |
+| ff, bcs passives, 1.08 V, 105 C | 1.54 us | `vcd` (DAC amplifier) | 0.62 mV |
+| ss, bcs passives, 1.08 V, -40 C | 1.42 us | `idac` | 1.05 mV |
+| ff, wcs passives, 1.32 V, 105 C | 1.39 us | `gp` | 0.53 mV |
 
 No line failed to settle and no run found a stuck state. The 2.4 pF on `vgsw` took its ripple from 35.6 mV to
 about 0.5 mV at tt (bias branch). The three corners are in the Results table.
@@ -257,16 +279,17 @@ their limits, so they are held on the spread: the step's mean plus 4 sigma at mo
 
 | Bench, point, seeds | Figure | Mean | Sigma | Worst | Mean and 4 sigma |
 |---|---|---|---|---|---|
-| `dac`, ff, bcs passives, 1.32 V, -40 C, 24 | trim step | 1.460 mV | 0.0072 mV | 1.472 mV | 1.488 mV (at most 1.5 mV) |
-| | trim reach | 22.61 mV | 0.112 mV | 22.34 mV | 22.17 mV (at least 20 mV) |
-| | 15 to 16 step | 1.454 mV | 0.078 mV | 1.576 mV | (reported) |
-| `dac`, ss, wcs passives, 1.08 V, 105 C, 24 | trim reach | 20.62 mV | 0.091 mV | 20.39 mV | 20.25 mV (at least 20 mV) |
-| | trim step | 1.330 mV | 0.0059 mV | 1.340 mV | 1.354 mV (at most 1.5 mV) |
-| | 15 to 16 step | 1.327 mV | 0.058 mV | 1.409 mV | (reported) |
+| `dac`, ff, bcs passives, 1.32 V, -40 C, 24 | trim step | 1.456 mV | 0.0074 mV | 1.472 mV | 1.486 mV (at most 1.5 mV) |
+| | trim reach | 22.56 mV | 0.114 mV | 22.33 mV | 22.10 mV (at least 20 mV) |
+| | 15 to 16 step | 1.460 mV | 0.067 mV | 1.587 mV | (reported) |
+| `dac`, ss, wcs passives, 1.08 V, 105 C, 24 | trim reach | 20.66 mV | 0.083 mV | 20.48 mV | 20.33 mV (at least 20 mV) |
+| | trim step | 1.333 mV | 0.0054 mV | 1.341 mV | 1.355 mV (at most 1.5 mV) |
+| | 15 to 16 step | 1.338 mV | 0.053 mV | 1.448 mV | (reported) |
 
-The DAC rows are from `make mc` (`python -m sutmix.mc --only dac --jobs 2`) on the commit before this release's
-documents. The 15 to 16 step is reported only. Its worst sample (1.576 mV) is wider than the
-1.5 mV step limit, which applies to the average step.
+The DAC rows are from `make mc` (`python -m sutmix.mc --only dac --jobs 3`) on commit 4ce6e6c, which brought the
+regulated DAC chain. The 15 to 16 step is reported only. Its worst sample (1.587 mV) is wider than the 1.5 mV step
+limit, which applies to the average step. Before the regulated chain the step's mean plus 4 sigma was 1.488 mV
+and the reach's mean less 4 sigma 20.25 mV.
 
 The `lo_leak` record on 100 seeds (`python -m sutmix.mc --only lo_leak --jobs 2`, on commit 29ae766) gave
 0.88 mV mean, 0.60 mV sigma and 2.48 mV worst of LO at the IF output (at most 10 mV), so a mean plus 4 sigma of

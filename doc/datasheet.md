@@ -98,9 +98,9 @@ taken from block benches around the extracted core at the same corner. Sign-off 
 | Trim logic, violations after detailed routing | OpenROAD flow | 0 | | |
 
 Over the five crossings of process, passives, supply and temperature (`make crossings`) the gain is at least
-5.84 dB, the trim reach at least 20.57 mV and the step at most 1.456 mV without mismatch. With 24 mismatch
-samples the step's mean plus 4 sigma is 1.488 mV at fast, -40 C, 1.32 V, and the reach's mean less 4 sigma is
-20.25 mV at slow, 105 C, 1.08 V (`make mc`).
+5.83 dB, the trim reach at least 20.64 mV and the step at most 1.455 mV without mismatch. With 24 mismatch
+samples the step's mean plus 4 sigma is 1.486 mV at fast, -40 C, 1.32 V, and the reach's mean less 4 sigma is
+20.33 mV at slow, 105 C, 1.08 V (`make mc`).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one way and then the other at half the LO swing measured at its gates, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by G_held^2 / (2 G_conv^2), with the conversion gain G_conv measured in the same bench (pi^2/8 for an ideal commutator), and the gate-bias resistors counted at 2.45 GHz.
 

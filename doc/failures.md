@@ -216,7 +216,7 @@ tt on the bias branch). Every gain row still holds.
 Both pairs of the DAC chain at gm/ID 6 need about 1.19 V at slow, 105 C (an NMOS at VDSAT 0.45 V under a PMOS at
 VSG 0.74 V), more than the 1.08 V supply before any cascode. The chain was made large, long and drain-matched
 instead, and the step and reach are held on their 24-sample spread. A level shift between the pairs might make
-room, and was not tried.
+room. It was tried next (below).
 
 ## The noise bench read nothing
 
@@ -252,4 +252,32 @@ window one sample too long). The fit now keeps each IF phasor against the pins' 
 coefficients, and the two-tone transient of `model_im3` settles for 100 ns, because its quarter-period shift
 starts the first tone at its peak and the couplers take 53 ns to settle that step. At typical the model's
 products became 302.9 uV and 274.6 uV against 320.8 uV and 302.0 uV, 0.82 dB apart.
+
+## The level-shifted PMOS diode left no room for the cascode
+
+An NMOS follower from the chain's middle node onto the PMOS gates lifts the NMOS copy's drain by about one VGS.
+At slow, 105 C, 1.08 V the NMOS at gm/ID 6 needs 0.45 V, the cascode 0.14 V and the PMOS 0.36 V, which leaves
+about 60 mV, and the follower's VGS tracks the PMOS's VSG less VDSAT only within about 50 mV over process and
+temperature. The best split held 14 mV on the cascode at slow, 105 C and put the PMOS reference at -6 mV at fast,
+-40 C, 1.32 V. The cascode was dropped, and an amplifier now holds the copy's drain at the reference's drain.
+
+## The drain regulator oscillated through its follower
+
+An NMOS-input amplifier driving the PMOS gates through a follower, with a Miller capacitor from the regulated
+drain to the amplifier's output, relaxed between 0.05 V and 1.06 V after a 5% step of `ibias`. Start-up never
+settled and `dac` read 14.3 mV of reach. The Miller capacitor closed a local loop through the follower, whose
+output carries the PMOS gates' pole and can only pull up. A PMOS-input amplifier now drives the gates directly,
+with the Miller RC from the drain, and settles a 5% step within about 0.3 us at every corner.
+
+## The supply ramp lifted the PMOS gate line
+
+With a 25/8 um PMOS pair and a 2 uA amplifier tail, `startup` took 2.32 us at ss, because the ramp pushes about
+5 uA into `pdr` through the gates' capacitance. A 6 um length, a 4 uA tail and the 3 pF Miller capacitor brought
+it to 1.49 us.
+
+## The mirror outputs could not share a strong-inversion gate
+
+`xnp` drains into `vbp`, which sits near 0.39 V at slow, 105 C, below the saturation voltage that the
+strong-inversion reference's gate would give it. The other NMOS outputs now take the pin's current through a copy
+into the old 24/17 um weak-inversion unit, trimmed to 1:1 at typical (0.986 to 1.027 over the corners).
 
