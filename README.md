@@ -445,28 +445,30 @@ Block benches run while the blocks were designed, on the schematic:
 ## CPU time
 
 `make cputime` runs each sign-off bench once at tt_1v20_27c around the extracted core and counts the runs that
-each configuration needs. The table is from that command in the work tree on the commit before this release's
-documents, while other simulations shared the machine. The trim runs as two ngspice sessions a sample: the
+each configuration needs. The table is from that command in the work tree on commit 78d59c4, while the clean-clone
+CI run below shared the machine. The trim runs as two ngspice sessions a sample: the
 search with the logic, which ends at `done`, and the residual and the four held points without the logic.
 
 | Bench | CPU seconds a run | Runs | CPU minutes |
 |---|---|---|---|
-| conv | 20 | 3, 1 for the quad-gate fault, 3 in the drawn-core configuration | 2.3 |
-| compress | 56 | 7 | 6.6 |
-| lo_leak | 19 | 16 | 5.0 |
-| dac | 43 | 30 | 21.4 |
-| noise | 58 | 3 | 2.9 |
-| trim | 286 | 18 | 85.8 |
-| model | 315 | 3, 1 for the replica fault, 3 for the first-curve fault | 36.6 |
-| startup | 30 | 3 | 1.5 |
-| flow | 58 | 1 | 1.0 |
+| conv | 23 | 3, 1 for the quad-gate fault, 3 in the drawn-core configuration | 2.8 |
+| compress | 66 | 7 | 7.7 |
+| lo_leak | 18 | 16 | 4.8 |
+| dac | 41 | 30 | 20.3 |
+| noise | 65 | 3 | 3.2 |
+| trim | 316 | 18 | 94.8 |
+| model | 379 | 3, 1 for the replica fault, 3 for the first-curve fault | 44.3 |
+| startup | 33 | 3 | 1.7 |
+| flow | 48 | 1 | 0.8 |
 | logic | under 1 | 1, 1 for its fault | 0.0 |
-| drawn checks (`make core.gds`) | 32 | 1 a configuration, 1 for the layout fault | 1.6 |
+| drawn checks (`make core.gds`) | 21 | 1 a configuration, 1 for the layout fault | 1.1 |
 
-That estimates 165 CPU minutes for the whole sign-off, against the 200 allowed, up from 87 on the previous
-release. Keeping the DAC's units one device a finger makes every whole-mixer run about 1.6 times slower (`dac`
-27.8 s to 43.6 s, `conv` 11.9 s to 20.7 s at tt on the bias branch, lumped against unmerged), and the trim
-carries most of that. The model's block benches and its fault add about 25 CPU minutes.
+That estimates 181 CPU minutes for the whole sign-off, against the 200 allowed, up from 165 in the previous
+measurement. The model's longer two-tone transient adds about 7.5 of that, and most of the rest is the trim, which
+ran 10% slower on the busier machine. The model's cost is taken at tt, where it adds that transient of
+120 ns twice, so the estimate is high for its other corners. Keeping the DAC's units one device a finger makes
+every whole-mixer run about 1.6 times slower (`dac` 27.8 s to 43.6 s, `conv` 11.9 s to 20.7 s at tt on the bias
+branch, lumped against unmerged), and the trim carries most of that.
 
 The whole `.ci/run` ran once on this release's code (commit 2362531, before the figures in this README were
 filled in) in a clean clone, with an empty HOME and `CI=true`, timed by GNU time, on the eight-core work
