@@ -19,38 +19,38 @@ every result and the curves.
 
 ## Results
 
-Sign-off figures come from the clean-clone `.ci/run` of this release (commit 2362531), on the extracted core with the bias, LO
+Sign-off figures come from the clean-clone `.ci/run` of this release (commit 78d59c4), on the extracted core with the bias, LO
 buffer, low-pass and comparator as schematics. Model figures come from the sign-off's `model` bench, whose
 parameters are taken from block benches around the extracted core at the same corner. The trim rows take six
 mismatch samples at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V at -40 C and 105 C.
 
 | Figure (specification limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_105c |
 |---|---|---|---|
-| Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.31 dB | 9.91 dB | 6.37 dB |
+| Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.33 dB | 9.85 dB | 6.44 dB |
 | Gain at 200 MHz IF against 100 MHz (at most 3 dB) | 0.71 dB | 0.92 dB | 0.53 dB |
-| Gain change at 100 mV peak differential at the pins (at most 1 dB) | 0.10 dB | 0.15 dB | 0.09 dB |
-| Gain change at 100 mV, four samples (own row, at most 1 dB) | | 0.140 to 0.158 dB | |
-| Power with the LO buffer (at most 6 mW, typical) | 5.49 mW | | |
-| LO at the IF output, 16 samples (at most 10 mV peak differential) | 0.10 to 2.48 mV | | |
-| Trim reach from mid-scale, 6 samples (at least 20 mV) | 21.49 to 21.76 mV | 21.01 to 21.30 mV | 21.91 to 22.16 mV |
-| Trim step, 6 samples (at most 1.5 mV) | 1.387 to 1.404 mV | 1.356 to 1.375 mV | 1.414 to 1.430 mV |
-| Trim reach at 105 C, 6 samples (own row, at least 20 mV) | | 20.51 to 20.76 mV | |
-| Trim step at 105 C, 6 samples (own row, at most 1.5 mV) | | 1.324 to 1.340 mV | |
-| Trim reach at -40 C, 6 samples (own row, at least 20 mV) | | | 22.50 to 22.80 mV |
-| Trim step at -40 C, 6 samples (own row, at most 1.5 mV) | | | 1.453 to 1.471 mV |
-| IF offset before trim, 6 samples (reported) | 0.57 to 4.30 mV | 0.58 to 4.36 mV | 0.57 to 4.24 mV |
-| Offset after the search, 6 samples (at most 5 mV) | 0.11 to 0.57 mV | 0.13 to 1.34 mV | 0.10 to 0.58 mV |
-| Offset with the code held, 6 samples (at most 8 mV) | 0.18 to 0.74 mV | 0.29 to 1.59 mV | 0.19 to 0.73 mV |
-| Start-up: every bias line within 1% after a 1 us supply ramp (own row, at most 2 us) | 1.42 us | 1.37 us | 1.51 us |
-| Model gain less transistor gain (at most 0.5 dB) | 0.105 dB | 0.126 dB | 0.077 dB |
-| Model gain (own row, at least 7 dB typical) | 8.41 dB | | |
-| Model gain change at 100 mV and 300 mV against `compress`, signed (own row, within 25%) | 1.6% | 1.2% | 0.4% |
+| Gain change at 100 mV peak differential at the pins (at most 1 dB) | 0.11 dB | 0.14 dB | 0.09 dB |
+| Gain change at 100 mV, four samples (own row, at most 1 dB) | | 0.143 to 0.152 dB | |
+| Power with the LO buffer (at most 6 mW, typical) | 5.51 mW | | |
+| LO at the IF output, 16 samples (at most 10 mV peak differential) | 0.11 to 1.97 mV | | |
+| Trim reach from mid-scale, 6 samples (at least 20 mV) | 21.52 to 21.85 mV | 21.13 to 21.53 mV | 21.84 to 22.11 mV |
+| Trim step, 6 samples (at most 1.5 mV) | 1.389 to 1.410 mV | 1.363 to 1.389 mV | 1.410 to 1.427 mV |
+| Trim reach at 105 C, 6 samples (own row, at least 20 mV) | | 20.53 to 20.79 mV | |
+| Trim step at 105 C, 6 samples (own row, at most 1.5 mV) | | 1.324 to 1.341 mV | |
+| Trim reach at -40 C, 6 samples (own row, at least 20 mV) | | | 22.41 to 22.82 mV |
+| Trim step at -40 C, 6 samples (own row, at most 1.5 mV) | | | 1.446 to 1.472 mV |
+| IF offset before trim, 6 samples (reported) | 0.32 to 3.93 mV | 0.27 to 4.19 mV | 0.35 to 3.61 mV |
+| Offset after the search, 6 samples (at most 5 mV) | 0.26 to 1.73 mV | 0.06 to 1.67 mV | 0.10 to 1.85 mV |
+| Offset with the code held, 6 samples (at most 8 mV) | 0.35 to 1.98 mV | 0.49 to 2.05 mV | 0.20 to 2.07 mV |
+| Start-up: every bias line within 1% after a 1 us supply ramp (own row, at most 2 us) | 1.37 us | 1.49 us | 1.35 us |
+| Model gain less transistor gain (at most 0.5 dB) | 0.103 dB | 0.130 dB | 0.067 dB |
+| Model gain (own row, at least 7 dB typical) | 8.43 dB | | |
+| Model gain change at 100 mV and 300 mV against `compress`, signed (own row, within 25%) | 1.6% | 1.3% | 0.5% |
 | Model two-tone products against the whole mixer, 40 mV a tone (own row, within 1.5 dB) | 0.82 dB | | |
-| IIP3 in 100 ohm differential, model (stretch, at least 0 dBm) | 4.0 dBm | 2.9 dBm | 6.5 dBm |
+| IIP3 in 100 ohm differential, model (stretch, at least 0 dBm) | 4.0 dBm | 2.8 dBm | 6.5 dBm |
 | DSB noise figure, estimate from .noise (stretch, at most 14 dB) | 6.9 dB | 5.5 dB | 8.5 dB |
 | Trim logic testbench failures, unknown outputs after reset (0, 0) | 0, 0 | | |
 | Trim logic flow: setup slack at slow, hold slack at fast, routing violations (5% derate) | 8.98 ns, 0.12 ns, 0 | | |
-| Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.31 dB | 9.91 dB | 6.37 dB |
+| Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.33 dB | 9.85 dB | 6.44 dB |
 
 The transistors' IIP3 from the linearity record is 3.71 dBm at tt, 1.93 dBm at ss and 6.22 dBm at ff, 0.30 dB,
 0.94 dB and 0.24 dB below the model's stretch figures (Linearity record).
@@ -111,9 +111,13 @@ code complement comes from five kit inverters (sg13g2_inv_1) at the top level.
 The own rows at 105 C run on the slow corner's devices, resistors and 1.08 V supply, and those at -40 C on the
 fast corner's at 1.32 V. They are the two crossings where the trim step sat closest to its window.
 
-The six trim seeds give raw offsets from 0.57 mV to 4.36 mV on this release's drawn core, against at most
-1.54 mV on the previous one. The DAC's units now draw their own mismatch, which may account for the
-difference; that was not checked on its own. The search left at most 1.34 mV and the held code at most 1.59 mV.
+The six trim seeds give raw offsets from 0.27 mV to 4.19 mV, the search left at most 1.85 mV and the held code
+at most 2.07 mV. The same seeds gave at most 1.34 mV and 1.59 mV before the regulated DAC chain, but they are not
+the same parts. The chain added devices ahead of the comparator and the DAC in the netlist, so each seed now draws
+other values for them (the trim's witness device moved from -0.24 mV to 2.99 mV of threshold shift on seed 1).
+On seed 1 the search ends on code 17 at every corner, 1.7 mV to 1.8 mV from zero, where code 16 would leave
+about 0.4 mV. That fits a comparator threshold near 1 mV through the low-pass on that draw (0.656 mV sigma in the
+review runs), but the comparator's threshold on seed 1 was not read on its own.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so `bench/noise.sp` holds the quad one way and then the other at half the LO swing measured at its gates, takes `.noise` at 100 MHz, and scales the held circuit's excess noise by G_held^2 / (2 G_conv^2), with the conversion gain G_conv measured in the same bench (pi^2/8 for an ideal commutator), and the gate-bias resistors counted at 2.45 GHz rather than at the IF. A check in `tests/test_kit.py` shows that the kit's rppd makes its
 thermal noise in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on
@@ -470,15 +474,14 @@ ran 10% slower on the busier machine. The model's cost is taken at tt, where it 
 every whole-mixer run about 1.6 times slower (`dac` 27.8 s to 43.6 s, `conv` 11.9 s to 20.7 s at tt on the bias
 branch, lumped against unmerged), and the trim carries most of that.
 
-The whole `.ci/run` ran once on this release's code (commit 2362531, before the figures in this README were
+The whole `.ci/run` ran once on this release's code (commit 78d59c4, before the figures in this README were
 filled in) in a clean clone, with an empty HOME and `CI=true`, timed by GNU time, on the eight-core work
-machine while `make linearity` and `make model` shared it. It ended with exit code 0 after 35 min 50 s wall, with
-9,128 s user and 79 s system CPU time (153 CPU minutes). That includes making the venv, pytest (224 passed), the
-drawn core's checks and both sign-offs: `SIGNOFF OPEN` for `signoff/sutmix.toml` (24 of 25 rows, with
-`model_im3` on the pending list, 4 of 4 faults) and `SIGNOFF PASS` for `signoff/sutmix_core.toml` (lock, DRC,
-LVS, extraction, the gain row at three corners and the layout fault). It was not run on two cores this time. At
-153 CPU minutes, two cores would need about 77 minutes of simulation, within the 120 minutes allowed, but that is
-an estimate.
+machine while `make crossings` and `make cputime` shared it. It ended with exit code 0 after 32 min 32 s wall, with
+10,048 s user and 80 s system CPU time (169 CPU minutes). That includes making the venv, pytest (230 passed), the
+drawn core's checks and both sign-offs: `SIGNOFF PASS` for `signoff/sutmix.toml` (25 of 25 rows, 4 of 4 faults)
+and for `signoff/sutmix_core.toml` (lock, DRC, LVS, extraction, the gain row at three corners and the layout
+fault). It was not run on two cores. At 169 CPU minutes, two cores would need about 85 minutes, within the 120
+minutes allowed, but that is an estimate.
 
 ## Release run
 
@@ -491,7 +494,9 @@ lists only `sutmix_core` and its four children, and `bench/conv.sp` includes the
 as the bench's surroundings, which sign-off and our own runner (`sutmix/ngspice.py`) drop where a configuration
 supplies the blocks itself.
 
-`make model` and `make linearity` were run in the work tree on commit 2362531. `make model` rewrote
+`make linearity` was run in the work tree on commit 2362531, whose signal path and bias lines are this release's
+(the later commits changed the model's fit and the DAC chain only), and its table is read again against this
+release's model. `make model` ran on commit 70a8e94, before the regulated DAC chain, and rewrote
 `doc/gain_vs_amplitude.png`, `doc/model_two_tone.png` and `doc/gain_vs_if.png` with the linearity points beside
 the model. `make typ` remade `doc/typ_spectrum.png`, and `make gmid` wrote `doc/gmid.png` again unchanged. `doc/offset_vs_code.png` was not remade on this release.
 
