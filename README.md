@@ -485,8 +485,10 @@ minutes allowed, but that is an estimate.
 
 ## Release run
 
-`signoff run --release` was not run on this release. With `model_im3` open, `signoff/sutmix.toml` cannot pass its
-release bars, and the `.ci/run` above gives its verdict on every row. The previous release's run (commit 62ba6c3)
+`signoff run --release` ran on both configurations in the clean clone of commit 78d59c4 after its CI run, with an
+empty HOME and `CI=true`. Both ended in `SIGNOFF PASS`: `signoff/sutmix_core.toml` (lock, DRC, LVS, extraction, the
+gain row at three corners and the layout fault) and `signoff/sutmix.toml` (25 of 25 rows and 4 of 4 faults, with
+nothing on the pending list). The previous release's run (commit 62ba6c3)
 passed `signoff/sutmix.toml` and failed the drawn-core configuration on its `gain` row, because that
 configuration listed the bias, LO buffer, low-pass and comparator with `layout = ""`, which makes sign-off refuse
 every row whose deck holds them. That was a fault of our configuration, not of the command. The configuration now
