@@ -72,7 +72,7 @@ pytest: all
 	$(PYTHON) -m pytest -q tests
 
 # drawn core: GDS, Magic's extraction, then our finger-merged netlist that sign-off simulates
-$(CORE_GDS): layout/sutmix_core.py | venv
+$(CORE_GDS): layout/sutmix_core.py layout/drawing.py | venv
 	$(PYTHON) layout/sutmix_core.py
 
 $(CORE_NETLIST): $(CORE_GDS) layout/magic.toml layout/merge_fingers.py spice/sutmix_core.sp spice/sutmix_gm.sp spice/sutmix_quad.sp \

@@ -6,6 +6,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from layout import drawing
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("sutmix_core", ROOT / "layout" / "sutmix_core.py")
 core = importlib.util.module_from_spec(spec)
@@ -24,56 +26,56 @@ VIA Via3 { RPV=9 }
 VIA Via2 { RPV=9 }
 VIA Via1 { RPV=9 }
 """
-OHMS = core.kit_resistance(STACK)
+OHMS = drawing.kit_resistance(STACK)
 
 
 @pytest.fixture
 def cell(monkeypatch):
     fresh = gdstk.Cell("probe")
-    monkeypatch.setattr(core, "top", fresh)
+    monkeypatch.setattr(drawing, "top", fresh)
     return fresh
 
 
 # cut counts
 
 def test_cuts_of_a_drawn_stack_are_counted_once_each(cell):
-    core.via(0, 0, 4.38, 4, 1, 6)
-    assert core.drawn_cuts(cell, "v1", 0, 0, 4.38, 4) == 9 * 8
-    assert core.drawn_cuts(cell, "v4", 0, 0, 4.38, 4) == 9 * 8
-    assert core.drawn_cuts(cell, "tv1", 0, 0, 4.38, 4) == 4 * 4
-    left, right = (core.drawn_cuts(cell, "v2", *box) for box in ((0, 0, 2.0, 4), (2.0, 0, 4.38, 4)))
+    drawing.via(0, 0, 4.38, 4, 1, 6)
+    assert drawing.drawn_cuts(cell, "v1", 0, 0, 4.38, 4) == 9 * 8
+    assert drawing.drawn_cuts(cell, "v4", 0, 0, 4.38, 4) == 9 * 8
+    assert drawing.drawn_cuts(cell, "tv1", 0, 0, 4.38, 4) == 4 * 4
+    left, right = (drawing.drawn_cuts(cell, "v2", *box) for box in ((0, 0, 2.0, 4), (2.0, 0, 4.38, 4)))
     assert (left, right) == (4 * 8, 5 * 8)
 
 
 def test_a_box_given_corner_first_or_mirrored_counts_the_same(cell):
-    core.via(-6.5, 112.6, -3.6, 120.6, 1, 2)
-    assert core.drawn_cuts(cell, "v1", -3.6, 120.6, -6.5, 112.6) == core.drawn_cuts(cell, "v1", -6.5, 112.6, -3.6, 120.6)
-    assert core.drawn_cuts(cell, "v1", 3.6, 112.6, 6.5, 120.6) == 0
+    drawing.via(-6.5, 112.6, -3.6, 120.6, 1, 2)
+    assert drawing.drawn_cuts(cell, "v1", -3.6, 120.6, -6.5, 112.6) == drawing.drawn_cuts(cell, "v1", -6.5, 112.6, -3.6, 120.6)
+    assert drawing.drawn_cuts(cell, "v1", 3.6, 112.6, 6.5, 120.6) == 0
 
 
 def test_a_metal_layer_is_no_cut_layer(cell):
     with pytest.raises(ValueError):
-        core.drawn_cuts(cell, "m3", 0, 0, 1, 1)
+        drawing.drawn_cuts(cell, "m3", 0, 0, 1, 1)
     with pytest.raises(ValueError):
-        core.drawn_cuts(cell, "via9", 0, 0, 1, 1)
+        drawing.drawn_cuts(cell, "via9", 0, 0, 1, 1)
 
 
 # path resistance
 
 def test_runs_and_cuts_add_and_the_two_halves_run_in_parallel():
-    squares, cuts, ohms = core.resistance([("run", "m1", 11, 1), ("cuts", "v1", 10), ("run", "tm1", 2, 4)], OHMS)
+    squares, cuts, ohms = drawing.resistance([("run", "m1", 11, 1), ("cuts", "v1", 10), ("run", "tm1", 2, 4)], OHMS)
     assert squares == pytest.approx({"m1": 11, "tm1": 0.5})
     assert cuts == {"v1": 10}
     assert ohms == pytest.approx((11 * 0.110 + 9 / 10 + 0.5 * 0.018) / 2)
 
 
 def test_a_spread_run_counts_a_third_and_its_sections_add_up_to_it():
-    assert core.resistance([("spread", "m3", 6, 2)], OHMS)[0]["m3"] == pytest.approx(1)
-    whole = core.resistance([("spread", "m1", 12, 0.5)], OHMS)[2]
-    sections = core.resistance([("spread", "m1", 4, 0.5, 0, 12), ("spread", "m1", 8, 0.5, 4, 12)], OHMS)[2]
+    assert drawing.resistance([("spread", "m3", 6, 2)], OHMS)[0]["m3"] == pytest.approx(1)
+    whole = drawing.resistance([("spread", "m1", 12, 0.5)], OHMS)[2]
+    sections = drawing.resistance([("spread", "m1", 4, 0.5, 0, 12), ("spread", "m1", 8, 0.5, 4, 12)], OHMS)[2]
     assert sections == pytest.approx(whole)
     # near the exit the whole current flows, so the first third of the run holds most of the drop
-    near = core.resistance([("spread", "m1", 4, 0.5, 0, 12)], OHMS)[0]["m1"]
+    near = drawing.resistance([("spread", "m1", 4, 0.5, 0, 12)], OHMS)[0]["m1"]
     assert near == pytest.approx(12 / 1.5 * (1 - (2 / 3) ** 3))
 
 
@@ -87,13 +89,13 @@ def test_a_spread_run_counts_a_third_and_its_sections_add_up_to_it():
 ])
 def test_a_negative_length_width_count_or_section_fails(step):
     with pytest.raises(ValueError):
-        core.resistance([step], OHMS)
+        drawing.resistance([step], OHMS)
 
 
 @pytest.mark.parametrize("step", [("run", "m9", 1, 1), ("cuts", "m1", 4), ("wire", "m1", 1, 1), ("run", "v1", 1, 1)])
 def test_a_garbled_step_fails(step):
     with pytest.raises(ValueError):
-        core.resistance([step], OHMS)
+        drawing.resistance([step], OHMS)
 
 
 def test_the_stack_is_read_by_name_whatever_the_order():
@@ -104,12 +106,12 @@ def test_the_stack_is_read_by_name_whatever_the_order():
                                   STACK.replace("RPSQ=0.110", "RPV=0.110")])
 def test_a_stack_without_every_value_fails(text):
     with pytest.raises(ValueError):
-        core.kit_resistance(text)
+        drawing.kit_resistance(text)
 
 
 def test_the_kit_stack_gives_the_values_of_its_own_table():
-    itf = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / core.ITF
-    found = core.kit_resistance(itf.read_text())
+    itf = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / drawing.ITF
+    found = drawing.kit_resistance(itf.read_text())
     assert found["m1"] == 0.110 and found["m5"] == 0.088 and found["tm1"] == 0.018
     assert found["v1"] == 9 and found["tv1"] == 2.2
 
@@ -165,7 +167,7 @@ def test_each_bit_is_centred_and_bit_0_takes_the_free_pair_nearest_the_centre():
 # taps and plates through metal
 
 def test_taps_and_plates_on_their_rails_pass(capsys):
-    core.check_ties({"ptap": {"vss": 18}, "ntap": {"vdd": 7}, "plates": ["vss", "vss"]})
+    drawing.check_ties({"ptap": {"vss": 18}, "ntap": {"vdd": 7}, "plates": ["vss", "vss"]})
     assert "18 ptap shapes and 2 IF capacitor plates on vss, 7 ntap shapes on vdd" in capsys.readouterr().out
 
 
@@ -178,34 +180,34 @@ def test_taps_and_plates_on_their_rails_pass(capsys):
 ])
 def test_a_tap_or_plate_off_its_rail_or_nothing_found_fails(found):
     with pytest.raises(SystemExit):
-        core.check_ties(found)
+        drawing.check_ties(found)
 
 
 def test_a_tap_reaches_vss_only_through_its_own_metal(tmp_path, monkeypatch):
-    monkeypatch.setattr(core, "BUILD", tmp_path)
+    monkeypatch.setattr(drawing, "BUILD", tmp_path)
     cell = gdstk.Cell("ties")
-    monkeypatch.setattr(core, "top", cell)
+    monkeypatch.setattr(drawing, "top", cell)
     for x in (0, 10):
-        core.box("activ", x, 0, x + 1, 5)
+        drawing.box("activ", x, 0, x + 1, 5)
         cell.add(gdstk.rectangle((x - 0.1, -0.1), (x + 1.1, 5.1), layer=14))
-        core.cuts("cont", x + 0.1, 0.1, x + 0.9, 4.9, 0.16, 0.18)
-        core.box("m1", x, 0, x + 1, 5)
-    core.via(0, 0, 1, 5, 1, 5)
-    core.box("m5", -5, 0, 1, 5)
-    core.box("m5", 20, 0, 30, 10)
-    core.label("m5", "vss", -4, 2)
+        drawing.cuts("cont", x + 0.1, 0.1, x + 0.9, 4.9, 0.16, 0.18)
+        drawing.box("m1", x, 0, x + 1, 5)
+    drawing.via(0, 0, 1, 5, 1, 5)
+    drawing.box("m5", -5, 0, 1, 5)
+    drawing.box("m5", 20, 0, 30, 10)
+    drawing.label("m5", "vss", -4, 2)
     library = gdstk.Library("ties")
     library.add(cell)
     library.write_gds(str(tmp_path / "ties.gds"))
-    found = core.tie_nets(tmp_path / "ties.gds", [(-2, 2), (25, 5)])
+    found = drawing.tie_nets(tmp_path / "ties.gds", [(-2, 2), (25, 5)])
     assert found["ptap"]["vss"] == 1 and len(found["ptap"]) == 2
     assert found["plates"][0] == "vss" and found["plates"][1] != "vss"
     with pytest.raises(SystemExit):
-        core.check_ties(found)
+        drawing.check_ties(found)
 
 
 def test_an_unreadable_layout_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(core, "BUILD", tmp_path)
+    monkeypatch.setattr(drawing, "BUILD", tmp_path)
     (tmp_path / "garbled.gds").write_bytes(b"not a layout")
     with pytest.raises(SystemExit):
-        core.tie_nets(tmp_path / "garbled.gds", [])
+        drawing.tie_nets(tmp_path / "garbled.gds", [])
