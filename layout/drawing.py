@@ -311,13 +311,13 @@ def tie_nets(gds, plates):
 
 
 def check_ties(found):
-    """Every ptap on vss, every ntap on vdd and every listed plate on vss, each through metal."""
+    """Every ptap on vss, every ntap on vdd and every listed plate on vss, each through metal, and at least one ptap."""
     wrong = [f"{count} {kind} shapes on {net}" for kind, want in (("ptap", "vss"), ("ntap", "vdd"))
              for net, count in found[kind].items() if net != want]
     wrong += [f"a plate on {net or 'no net'}" for net in found["plates"] if net != "vss"]
-    if not found["ptap"] or not found["plates"]:
-        wrong.append("no taps or no plates found")
-    print(f"through metal: {sum(found['ptap'].values())} ptap shapes and {len(found['plates'])} IF capacitor plates on"
+    if not found["ptap"]:
+        wrong.append("no ptap found")
+    print(f"through metal: {sum(found['ptap'].values())} ptap shapes and {len(found['plates'])} capacitor plates on"
           f" {', '.join(sorted(set(found['ptap']) | {str(net) for net in found['plates']}))}, {sum(found['ntap'].values())} ntap shapes on"
           f" {', '.join(sorted(found['ntap']))}")
     if wrong:

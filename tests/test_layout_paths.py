@@ -168,7 +168,7 @@ def test_each_bit_is_centred_and_bit_0_takes_the_free_pair_nearest_the_centre():
 
 def test_taps_and_plates_on_their_rails_pass(capsys):
     drawing.check_ties({"ptap": {"vss": 18}, "ntap": {"vdd": 7}, "plates": ["vss", "vss"]})
-    assert "18 ptap shapes and 2 IF capacitor plates on vss, 7 ntap shapes on vdd" in capsys.readouterr().out
+    assert "18 ptap shapes and 2 capacitor plates on vss, 7 ntap shapes on vdd" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("found", [
@@ -177,6 +177,7 @@ def test_taps_and_plates_on_their_rails_pass(capsys):
     {"ptap": {"vss": 13}, "ntap": {"vss": 8}, "plates": ["vss", "vss"]},
     {"ptap": {"vss": 13}, "ntap": {"vdd": 8}, "plates": [None, "vss"]},
     {"ptap": {}, "ntap": {}, "plates": []},
+    {"ptap": {}, "ntap": {"vdd": 8}, "plates": ["vss"]},
 ])
 def test_a_tap_or_plate_off_its_rail_or_nothing_found_fails(found):
     with pytest.raises(SystemExit):
