@@ -86,6 +86,28 @@ core.gds: netlists $(CORE_NETLIST)
 	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
 	klayout -zz -r layout/render.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png
 
+# the blocks drawn beyond the core, each with its own analog configuration
+BLOCKS := sutmix_lobuf sutmix_comp sutmix_lpf
+
+build/layout/%.gds: layout/%.py layout/drawing.py | venv
+	$(PYTHON) layout/$*.py
+
+build/extracted/%_merged.spice: build/layout/%.gds layout/magic_%.toml layout/merge_fingers.py spice/%.sp
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff extract layout/magic_$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+define block_checks
+.PHONY: $(1).gds
+$(1).gds: netlists build/extracted/$(1)_merged.spice
+	PATH=$(CURDIR)/.venv/bin:$$$$PATH signoff run signoff/$(1).toml --only drc,lvs,pex
+	$(PYTHON) -m layout.kit_rules build/layout/$(1).gds --cell $(1)
+	klayout -zz -r layout/render.py -rd gds=build/layout/$(1).gds -rd png=doc/$(1)_layout.png
+endef
+$(foreach block,$(BLOCKS),$(eval $(call block_checks,$(block))))
+
+.PHONY: blocks.gds
+blocks.gds: $(addsuffix .gds,$(BLOCKS))
+
 kit-rules: $(CORE_GDS)
 	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
 
