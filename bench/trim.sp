@@ -2,6 +2,9 @@
 * sutmix/trim.py writes the inject parameter and the control block.
 .param lo_amp=0.4 rf_amp=0 rf2_amp=0
 .include $ROOT/bench/sutmix_tb.inc
+
+* mismatch witness, tied off: both sessions print its threshold shift to show they drew the same mismatch
+xwitness 0 0 0 0 sg13_lv_nmos w=1u l=1u ng=1
 .include spice/sutmix_trimlogic.sp
 .model sutmix_trim_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sutmix_trim.vvp"] delay=10p
 

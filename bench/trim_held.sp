@@ -3,6 +3,9 @@
 .param lo_amp=0.4 rf_amp=0 rf2_amp=0
 .include $ROOT/bench/sutmix_tb.inc
 
+* mismatch witness, tied off: both sessions print its threshold shift to show they drew the same mismatch
+xwitness 0 0 0 0 sg13_lv_nmos w=1u l=1u ng=1
+
 vdd vdd 0 {supply}
 
 * code pins at the supply, as the logic's output buffers drive them

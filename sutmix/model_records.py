@@ -75,9 +75,8 @@ def linearity_points(corner):
 def quad_source_mismatch(corner, seeds, jobs):
     """DC current difference between the quad's two sources on mismatch seeds, from the schematic blocks."""
     deck = ngspice.ROOT / "bench" / "model_quad.sp"
-    probes = {name: f"@n.{block}.{name}.nsg13_{kind}[ids]" for block, name, kind in
-              (("xgm", "xmp", "lv_nmos"), ("xgm", "xmn", "lv_nmos"), ("xload", "xbp", "lv_pmos"),
-               ("xload", "xbn", "lv_pmos"))}
+    probes = {"xmp": "@n.xgm.xmp.nsg13_lv_nmos[ids]", "xmn": "@n.xgm.xmn.nsg13_lv_nmos[ids]",
+              "xbp": "@n.xload.xbp.nsg13_lv_pmos[ids]", "xbn": "@n.xload.xbn.nsg13_lv_pmos[ids]"}
     lets = "\n".join(f"let {name} = {probe}" for name, probe in probes.items())
     body = deck.read_text().replace(".end\n", f".control\nop\n{lets}\nprint {' '.join(probes)}\n.endc\n.end\n")
     template = OUT / "mismatch" / "quad_source.sp"

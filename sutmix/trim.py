@@ -16,7 +16,7 @@ SURROUNDINGS = ngspice.SURROUNDINGS
 SCHEMATIC_CORE = ngspice.SCHEMATIC_CORE
 DESIGN = ngspice.ROOT / "build" / "rtl" / "sutmix_trim.vvp"
 LEAVES = ngspice.leaves()
-PROBE = "@n.xdut.xlobuf.xpairn.nsg13_lv_nmos[delvto]"
+PROBE = "@n.xwitness.nsg13_lv_nmos[delvto]"
 BITS = ["c4", "c3", "c2", "c1", "c0"]
 STEP = "40p"
 # An 8 ps cap leaves the step control no rejected steps, so it takes fewer iterations than the

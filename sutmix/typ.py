@@ -15,10 +15,13 @@ PLOT = ngspice.ROOT / "doc" / "typ_spectrum.png"
 
 
 def operating_point(corner):
-    """gm of one transconductor device and the load resistance, at the conv bench's operating point."""
-    conv = (ngspice.ROOT / "bench" / "conv.sp").read_text()
-    probe = "@n.xdut.xcore.xgm.xmp.nsg13_lv_nmos"
-    deck = conv[:conv.index(".control")] + f""".control
+    """gm of one transconductor device and the load resistance.
+
+    gm comes from the transconductor's own bench, its bias as in the mixer and its drains held at the quad
+    sources' level, because the core is drawn and its devices lose their names in the extracted netlist."""
+    bench = (ngspice.ROOT / "bench" / "model_gm.sp").read_text()
+    probe = "@n.xgm.xmp.nsg13_lv_nmos"
+    deck = bench[:bench.rindex(".end")] + f""".control
 op
 let gm = {probe}[gm]
 let id = {probe}[ids]
@@ -72,11 +75,10 @@ def main():
     netlist = "schematic" if core == ngspice.SCHEMATIC_CORE else "extracted"
     ngspice.bench(ngspice.ROOT / "bench" / "conv.sp", corner, LEAVES, folder, core=core)
     figures = post.conv(folder)
-    # gm is probed on the schematic core, whose devices keep their names
     gm, current, resistance = operating_point(corner)
     ideal = 20 * math.log10(2 / math.pi * gm * resistance)
     spectrum_plot(folder, figures["gain_db"], netlist)
-    print(f"corner = {CORNER}, core from {core} ({netlist}); gm from the schematic core")
+    print(f"corner = {CORNER}, core from {core} ({netlist}); gm from the transconductor's own bench")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"gm_ms = {gm * 1e3:.4g}")
