@@ -126,9 +126,9 @@ the schematic, but their run folders show the extracted core in the netlist they
 Nothing stays open in `signoff/pending`. The trim step and reach have thin margins at two crossings, so they are
 held on their 24-sample spread as well (Mismatch record).
 
-`make typ` at tt_1v20_27c around this release's extracted core (commit 29ae766) gave 8.31 dB against 10.62 dB for
-(2/pi) gm RL, with gm = 11.91 mS of one transconductor device at 0.925 mA (schematic operating point) and
-RL = 448 ohm from the kit's rppd. The 2.3 dB difference is the RF coupler and pin loss (1.0 dB from `make review`), the LO slope and the
+`make typ` at tt_1v20_27c around the extracted core gave 8.33 dB against 10.84 dB for (2/pi) gm RL, with
+gm = 12.22 mS of one transconductor device at 0.961 mA (on the transconductor's own bench, its drains held at the
+quad sources' level) and RL = 448 ohm from the kit's rppd. The 2.5 dB difference is the RF coupler and pin loss (1.0 dB from `make review`), the LO slope and the
 capacitance at the quad's sources, the output conductance of the short switches (the LO-on load is near
 410 ohm), and the IF pole.
 
