@@ -81,10 +81,17 @@ $(CORE_NETLIST): $(CORE_GDS) layout/magic.toml layout/merge_fingers.py spice/sut
 	$(PYTHON) layout/merge_fingers.py build/extracted/sutmix_core.spice $@
 
 .PHONY: core.gds kit-rules
-core.gds: netlists $(CORE_NETLIST)
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml --only drc,lvs,pex
+core.gds: netlists $(CORE_NETLIST) build/lef/sutmix_core.lef
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml --only drc,lvs,pex,lef
 	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
 	klayout -zz -r layout/render.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png
+
+# LEF abstracts of the drawn blocks, for the integrator
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	CELL=$* GDS=$(CURDIR)/$< LEF=$(CURDIR)/$@ magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/lef/$*.log 2>&1
+	test -s $@
 
 # the blocks drawn beyond the core, each with its own analog configuration
 BLOCKS := sutmix_lobuf sutmix_comp sutmix_lpf
@@ -98,8 +105,8 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/magic_%.toml layout/me
 
 define block_checks
 .PHONY: $(1).gds
-$(1).gds: netlists build/extracted/$(1)_merged.spice
-	PATH=$(CURDIR)/.venv/bin:$$$$PATH signoff run signoff/$(1).toml --only drc,lvs,pex
+$(1).gds: netlists build/extracted/$(1)_merged.spice build/lef/$(1).lef
+	PATH=$(CURDIR)/.venv/bin:$$$$PATH signoff run signoff/$(1).toml --only drc,lvs,pex,lef
 	$(PYTHON) -m layout.kit_rules build/layout/$(1).gds --cell $(1)
 	klayout -zz -r layout/render.py -rd gds=build/layout/$(1).gds -rd png=doc/$(1)_layout.png
 endef
@@ -111,7 +118,7 @@ blocks.gds: $(addsuffix .gds,$(BLOCKS))
 kit-rules: $(CORE_GDS)
 	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
 
-signoff: all $(CORE_NETLIST)
+signoff: all $(CORE_NETLIST) build/lef/sutmix_core.lef
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix.toml
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml
 
