@@ -100,6 +100,16 @@ def headroom(folder):
             "quad_sources_v": (measure.mean(time, values["xp"]) + measure.mean(time, values["xn"])) / 2}
 
 
+def lobuf_row(folder):
+    """LO swing at the quad's gates, the fundamental's peak differential amplitude as `headroom` reads it."""
+    record = measure.read_wrdata(folder / "lobuf_row.txt", ["gp", "gn"])
+    time, gates = whole(*differential(record, "gp", "gn"))
+    _, plus = whole(*record["gp"])
+    _, minus = whole(*record["gn"])
+    return {"swing_mv": measure.tone(time, gates, LO_HZ) * 1e3,
+            "gate_dc_v": (measure.mean(time, plus) + measure.mean(time, minus)) / 2,
+            "balance_mv": (measure.tone(time, plus, LO_HZ) - measure.tone(time, minus, LO_HZ)) * 1e3}
+
 def least_margin(figures):
     """The device with the least VDS - VDSAT among the headroom bench's printed margins."""
     margins = {name[:-len("_margin_v")]: value for name, value in figures.items() if name.endswith("_margin_v")}
@@ -193,7 +203,7 @@ def noise(folder, temp_c):
 
 
 BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise, "headroom": headroom,
-           "startup": startup}
+           "startup": startup, "lobuf_row": lobuf_row}
 
 
 def main(arguments):

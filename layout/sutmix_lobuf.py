@@ -1,0 +1,243 @@
+"""Layout of sutmix_lobuf: kit PCells from KLayout, placed and wired with gdstk."""
+
+import math
+import os
+from pathlib import Path
+
+import gdstk
+
+from layout import drawing
+from layout.drawing import ITF, Mos, box, drawn_cuts, label, path_table, pcell, place, ptap_ring, via, wire
+
+top = drawing.begin("sutmix_lobuf")
+
+WIDTH = 146.0
+
+
+def draw():
+    # tail row from the left: dummy, bias copy, tail half, reference, tail half, dummy
+    tail_y, tail_w = 2.0, 3.2
+    unit = pcell("nmos", w="3.2u", l="1u", ng="1")
+    half_tail = pcell("nmos", w="150.4u", l="1u", ng="47")
+    gap = 0.6
+    x = 2.0
+    row = []
+    for name, fingers in (("dummy", 1), ("bias", 1), ("tail", 47), ("ref", 1), ("tail", 47), ("dummy", 1)):
+        device = Mos(unit if fingers == 1 else half_tail, x, tail_y, fingers, 1, tail_w)
+        row.append((name, device))
+        x += device.span + gap
+    ptap_ring(0, 0, WIDTH, 18.0, middles=(6.6,))
+    via(0.5, 0.1, WIDTH - 0.5, 0.9, 1, 2)
+    label("m2", "vss", 1.0, 0.5)
+
+    strap_y = (tail_y + tail_w + 0.24, tail_y + tail_w + 0.54)
+    bus = (tail_y + 0.3, tail_y + tail_w - 0.3)
+    tails = []
+    for name, device in row:
+        x0, y0, x1, y1 = device.gate_bar()
+        device.extend(range(0, device.fingers + 1, 2), 0.16, 0.5)
+        drain = device.strip(1)
+        if name == "dummy":
+            device.extend([1], 0.16, 0.5)
+            device.extend([0, 1], 0.16, y1)
+            box("m1", device.strip(0) - 0.08, y0, device.strip(1) + 0.08, y1)
+        elif name == "tail":
+            device.drain_vias(range(1, device.fingers + 1, 2), *bus)
+            left, right = device.ends()
+            box("m2", left, bus[0], right, bus[1])
+            tails.append(device)
+        else:
+            via(drain - 0.145, bus[0], drain + 0.145, bus[1], 1, 2)
+            box("m2", drain - 0.145, bus[0], drain + 0.145, 6.35)
+            if name == "bias":
+                vbias_x = drain
+            else:
+                ref_x = drain
+    gate_ends = [device.ends() for name, device in row if name != "dummy"]
+    box("m1", gate_ends[0][0] + 0.24, *strap_y[:1], gate_ends[-1][1] - 0.24, strap_y[1])
+    centre = (row[3][1].ends()[0] + row[3][1].ends()[1]) / 2
+
+    # input pair A B B A with a dummy at each end, sources down to the tail bar, drains up on Metal3 plates
+    pair_y, pair_w = 10.6, 3.0
+    near, far = (pair_y + pair_w + 0.24, pair_y + pair_w + 0.84), (pair_y + pair_w + 2.24, pair_y + pair_w + 2.84)
+    source_bar = (8.4, 9.6)
+    buses = {"outn": (19.0, 20.6), "outp": (21.4, 23.0)}
+    half_pair = pcell("nmos", w="30u", l="0.13u", ng="10")
+    pair_dummy = pcell("nmos", w="3u", l="0.13u", ng="1")
+    span = 0.81 + gap + 4 * 5.4 + 3 * gap + gap + 0.81
+    x = centre - span / 2
+    pair = {"outn": [], "outp": []}
+    for net in (None, "outn", "outp", "outp", "outn", None):
+        if net is None:
+            device = Mos(pair_dummy, x, pair_y, 1, 0.13, pair_w)
+            x0, y0, x1, y1 = device.gate_bar()
+            device.extend([0, 1], 0.16, 6.8)
+            device.extend([0, 1], 0.16, y1)
+            box("m1", device.strip(0) - 0.08, y0, device.strip(1) + 0.08, y1)
+            x += device.span + gap
+            continue
+        device = Mos(half_pair, x, pair_y, 10, 0.13, pair_w)
+        left, right = device.ends()
+        pair[net].append((left, right))
+        device.extend(range(0, 11, 2), 0.16, source_bar[0])
+        device.drain_vias(range(0, 11, 2), *source_bar)
+        drains = [device.strip(k) for k in range(1, 11, 2)]
+        for strip in drains:
+            via(strip - 0.145, pair_y, strip + 0.145, pair_y + pair_w, 1, 3)
+        box("m3", left, pair_y, right, buses[net][1])
+        via(left, buses[net][0], right, buses[net][1], 3, 4)
+        x0, y0, x1, y1 = device.gate_bar()
+        if net == "outn":
+            via(x0, y0, x1, y1, 1, 2)
+        else:
+            for stub in (x0, x1 - 0.4):
+                via(stub, y1, stub + 0.4, far[1], 1, 1)
+                via(stub, far[0], stub + 0.4, far[1], 1, 2)
+        x += device.span + gap
+    pair_left = min(left for spans in pair.values() for left, _ in spans)
+    pair_right = max(right for spans in pair.values() for _, right in spans)
+    box("m2", pair_left, source_bar[0], pair_right, source_bar[1])
+    line_left = 25.6
+    box("m2", line_left, near[0], pair_right, near[1])
+    box("m2", line_left, far[0], pair_right, far[1])
+
+    # tail risers from each half's bus to the pair's source bar, placed alike about the centre
+    risers = [centre - 11.0, centre + 11.0]
+    for riser in risers:
+        via(riser - 0.6, bus[0], riser + 0.6, bus[1], 2, 3)
+        box("m3", riser - 0.6, bus[0], riser + 0.6, source_bar[1])
+        via(riser - 0.6, source_bar[0], riser + 0.6, source_bar[1], 2, 3)
+
+    # loads A B B A with a dummy at each end, vdd rail over the top heads
+    load_y = 24.0
+    load = pcell("rppd", w="2u", l="5.6u", b="0")
+    load_x = [centre - 9.0 + 3.2 * k for k in range(6)]
+    rail = (load_y + 5.73, load_y + 8.0)
+    loads = {"outp": [], "outn": []}
+    for x, net in zip(load_x, (None, "outp", "outn", "outn", "outp", None)):
+        place(load, x, load_y)
+        if net is None:
+            box("m1", x + 0.02, load_y - 0.43, x + 1.98, load_y - 0.13)
+            box("m1", x + (-0.5 if x < centre else 2.2), load_y - 0.43, x + (-0.2 if x < centre else 2.5), rail[0] + 0.3)
+            box("m1", x + (-0.5 if x < centre else 0.02), load_y - 0.43, x + (1.98 if x < centre else 2.5), load_y - 0.13)
+            continue
+        loads[net].append(x)
+        via(x + 0.02, load_y - 0.43, x + 1.98, load_y - 0.13, 1, 5)
+        box("m5", x + 0.02, buses[net][0], x + 1.98, load_y - 0.13)
+        via(x + 0.02, buses[net][0], x + 1.98, buses[net][1], 4, 5)
+    rail_x = (load_x[0] - 0.5, load_x[-1] + 2.5)
+    box("m1", rail_x[0], rail[0], rail_x[1], rail[1])
+    via(rail_x[0] + 0.3, rail[0] + 0.3, rail_x[1] - 0.3, rail[1], 1, 6)
+    label("tm1", "vdd", centre, sum(rail) / 2)
+
+    # output buses on Metal4, stacked up to TopMetal1 at their ends
+    outn_stack = (pair_left - 4.0, pair_left)
+    outp_stack = (pair_right + 1.0, pair_right + 5.0)
+    box("m4", outn_stack[0], buses["outn"][0], pair_right, buses["outn"][1])
+    box("m4", pair_left, buses["outp"][0], outp_stack[1], buses["outp"][1])
+    via(outn_stack[0], buses["outn"][0], outn_stack[1], buses["outn"][1], 4, 6)
+    via(outp_stack[0], buses["outp"][0], outp_stack[1], buses["outp"][1], 4, 6)
+
+    # couplers: inputs stacked at the left edge, outputs stacked at the right edge with gp and gn between them
+    cap_y = 20.0
+    input_cap, output_cap = pcell("cmim", w="48u", l="48u"), pcell("cmim", w="32u", l="32u")
+    place(input_cap, 1.0, cap_y)
+    place(input_cap, 1.0, cap_y + 52.0)
+    label("tm1", "lop", 25.0, cap_y + 24.0)
+    label("tm1", "lon", 25.0, cap_y + 76.0)
+    out_x = WIDTH - 0.6 - 32.0
+    place(output_cap, out_x, cap_y)
+    place(output_cap, out_x, cap_y + 36.0)
+    middle = cap_y + 34.0
+    gp_line, gn_line = (middle - 1.3, middle - 0.7), (middle + 0.7, middle + 1.3)
+    box("m5", out_x - 0.6, cap_y + 32.0, WIDTH, gp_line[1])
+    box("m5", out_x - 0.6, gn_line[0], WIDTH, cap_y + 36.0)
+    label("m5", "gp", WIDTH - 0.5, sum(gp_line) / 2)
+    label("m5", "gn", WIDTH - 0.5, sum(gn_line) / 2)
+
+    # outp straight across to its coupler, outn up and over the loads to the upper one
+    outp_wire = (buses["outp"][0], buses["outp"][0] + 3.6)
+    box("tm1", outp_stack[0], outp_wire[0], out_x + 1.0, outp_wire[1])
+    outn_column, outn_row, outn_entry = (outn_stack[0], outn_stack[1]), (rail[1] + 2.0, rail[1] + 6.0), (cap_y + 37.0, cap_y + 41.0)
+    riser_x = (out_x - 14.0, out_x - 10.0)
+    box("tm1", outn_column[0], buses["outn"][0], outn_column[1], outn_row[1])
+    box("tm1", outn_column[0], outn_row[0], riser_x[1], outn_row[1])
+    box("tm1", riser_x[0], outn_row[0], riser_x[1], outn_entry[1])
+    box("tm1", riser_x[0], outn_entry[0], out_x + 1.0, outn_entry[1])
+
+    # gate bias resistors on vgsw, their near heads on the gp and gn lines
+    gate_bias = pcell("rppd", w="1u", l="7.5u", b="0")
+    bias_x = out_x - 5.0
+    place(gate_bias, bias_x, gp_line[1] - 0.15 - 7.78)
+    place(gate_bias, bias_x, gn_line[0] + 0.15 + 0.28)
+    box("m5", bias_x, gp_line[0], out_x - 0.6, gp_line[1])
+    box("m5", bias_x, gn_line[0], out_x - 0.6, gn_line[1])
+    via(bias_x, gp_line[0], bias_x + 1.0, gp_line[1], 1, 5)
+    via(bias_x, gn_line[0], bias_x + 1.0, gn_line[1], 1, 5)
+    low_head = gp_line[1] - 0.15 - 7.78 - 0.43
+    high_head = gn_line[0] + 0.15 + 0.28 + 7.5 + 0.13
+    vgsw_x = bias_x - 2.0
+    for y in (low_head, high_head):
+        via(bias_x, y, bias_x + 1.0, y + 0.3, 1, 3)
+        box("m3", vgsw_x, y, bias_x + 1.0, y + 0.3)
+    box("m3", vgsw_x, low_head, vgsw_x + 0.6, high_head + 0.3)
+    label("m3", "vgsw", vgsw_x + 0.3, middle)
+
+    # input bias: vbias from the bias copy to its feed resistor and the two input resistors
+    row_y = {"bias": 11.14, "inp": sum(near) / 2, "inn": sum(far) / 2}
+    start = vbias_x - 0.5
+    feed = pcell("rppd", w="0.5u", l="17.5u", b="0")
+    input_bias = pcell("rppd", w="0.5u", l="19u", b="0")
+    box("m2", vbias_x - 0.145, 6.35, vbias_x + 0.145, row_y["inn"] + 0.3)
+    ends = {}
+    for net, cell, length in (("bias", feed, 17.5), ("inp", input_bias, 19.0), ("inn", input_bias, 19.0)):
+        y = row_y[net]
+        rotated(cell, start, y, 0.5)
+        via(start - 0.6, y - 0.23, start - 0.14, y + 0.23, 1, 2)
+        box("m2", vbias_x - 0.145, y - 0.23, start - 0.14, y + 0.23)
+        ends[net] = start + length + 0.14
+        via(ends[net], y - 0.23, ends[net] + 0.6, y + 0.23, 1, 2)
+        if net != "bias":
+            box("m2", ends[net], y - 0.3, line_left + 0.5, y + 0.3)
+
+    # vdd to the feed resistor on Metal4
+    vdd_x = pair_left - 6.0
+    via(ends["bias"], row_y["bias"] - 0.23, ends["bias"] + 0.6, row_y["bias"] + 0.23, 2, 4)
+    box("m4", ends["bias"], row_y["bias"] - 0.23, vdd_x + 1.5, row_y["bias"] + 0.23)
+    box("m4", vdd_x, row_y["bias"] - 0.23, vdd_x + 1.5, rail[0] + 1.8)
+    box("m4", vdd_x, rail[0] + 0.3, rail_x[0] + 1.0, rail[0] + 1.8)
+
+    # inp and inn from the couplers' bottom plates down to the gate lines
+    for net, column, plate_y, line in (("inp", 50.0, cap_y, near), ("inn", 52.0, cap_y + 52.0, far)):
+        box("m5", 48.0, plate_y, column + 1.0, plate_y + 1.0)
+        box("m5", column, line[0], column + 1.0, plate_y + 1.0)
+        via(column, line[0], column + 1.0, line[1], 2, 5)
+
+    # tail reference resistor between itail on the strap and nrt on the reference's drain
+    shunt = pcell("rppd", w="1u", l="15u", b="0")
+    shunt_x, shunt_y = 37.0, 11.14
+    rotated(shunt, shunt_x, shunt_y, 1.0)
+    itail_x = shunt_x - 0.4
+    via(itail_x - 0.3, shunt_y - 0.48, itail_x + 0.3, shunt_y + 0.48, 1, 2)
+    box("m2", itail_x - 0.3, strap_y[0], itail_x + 0.3, shunt_y + 0.48)
+    via(itail_x - 0.3, strap_y[0], itail_x + 0.3, strap_y[1], 1, 2)
+    label("m2", "itail", itail_x, shunt_y)
+    nrt_x = shunt_x + 15.0 + 0.4
+    via(nrt_x - 0.3, shunt_y - 0.48, nrt_x + 0.3, shunt_y + 0.48, 1, 2)
+    box("m2", nrt_x - 0.3, 5.95, nrt_x + 0.3, shunt_y + 0.48)
+    box("m2", nrt_x - 0.3, 5.95, ref_x + 0.145, 6.35)
+
+    return {}
+
+
+def rotated(name, x, y, width):
+    """A resistor PCell turned to run along x from its first head at x, its body centred on y."""
+    top.add(gdstk.Reference(drawing.library[name], (drawing.snap(x), drawing.snap(y + width / 2)), rotation=-math.pi / 2))
+
+
+if __name__ == "__main__":
+    paths = draw()
+    worst = path_table(paths, Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / ITF)
+    drawing.write("sutmix_lobuf")
+    if worst:
+        raise SystemExit(f"paths of 1 ohm or more: {', '.join(worst)}")
