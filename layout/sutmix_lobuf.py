@@ -28,7 +28,9 @@ def draw():
         x += device.span + gap
     ptap_ring(0, 0, WIDTH, 18.0, middles=(6.6,))
     via(0.5, 0.1, WIDTH - 0.5, 0.9, 1, 2)
-    label("m2", "vss", 1.0, 0.5)
+    vss_bar = (-4.0, 0.9)
+    via(0.5, vss_bar[0], WIDTH - 0.5, vss_bar[1], 2, 6)
+    label("tm1", "vss", WIDTH / 2, sum(vss_bar) / 2)
 
     strap_y = (tail_y + tail_w + 0.24, tail_y + tail_w + 0.54)
     bus = (tail_y + 0.3, tail_y + tail_w - 0.3)
@@ -61,7 +63,7 @@ def draw():
     pair_y, pair_w = 10.6, 3.0
     near, far = (pair_y + pair_w + 0.24, pair_y + pair_w + 0.84), (pair_y + pair_w + 2.24, pair_y + pair_w + 2.84)
     source_bar = (8.4, 9.6)
-    buses = {"outn": (19.0, 20.6), "outp": (21.4, 23.0)}
+    buses = {"outn": (17.4, 19.4), "outp": (21.4, 23.0)}
     half_pair = pcell("nmos", w="30u", l="0.13u", ng="10")
     pair_dummy = pcell("nmos", w="3u", l="0.13u", ng="1")
     span = 0.81 + gap + 4 * 5.4 + 3 * gap + gap + 0.81
@@ -127,14 +129,15 @@ def draw():
         via(x + 0.02, buses[net][0], x + 1.98, buses[net][1], 4, 5)
     rail_x = (load_x[0] - 0.5, load_x[-1] + 2.5)
     box("m1", rail_x[0], rail[0], rail_x[1], rail[1])
-    via(rail_x[0] + 0.3, rail[0] + 0.3, rail_x[1] - 0.3, rail[1], 1, 6)
-    label("tm1", "vdd", centre, sum(rail) / 2)
+    via(rail_x[0] + 0.3, rail[0] + 0.3, rail_x[1] - 0.3, rail[1], 1, 4)
+    label("m4", "vdd", centre, sum(rail) / 2)
 
-    # output buses on Metal4, stacked up to TopMetal1 at their ends
-    outn_stack = (pair_left - 4.0, pair_left)
-    outp_stack = (pair_right + 1.0, pair_right + 5.0)
-    box("m4", outn_stack[0], buses["outn"][0], pair_right, buses["outn"][1])
-    box("m4", pair_left, buses["outp"][0], outp_stack[1], buses["outp"][1])
+    # Output buses on Metal4, 2 um apart to keep the outp to outn capacitance down. Each is stacked up to
+    # TopMetal1 near the middle, which halves its run from the farthest half.
+    outn_stack = (centre - 6.6, centre - 2.8)
+    outp_stack = (centre + 6.0, centre + 10.0)
+    box("m4", pair_left, buses["outn"][0], pair_right, buses["outn"][1])
+    box("m4", pair_left, buses["outp"][0], pair_right, buses["outp"][1])
     via(outn_stack[0], buses["outn"][0], outn_stack[1], buses["outn"][1], 4, 6)
     via(outp_stack[0], buses["outp"][0], outp_stack[1], buses["outp"][1], 4, 6)
 
@@ -156,7 +159,7 @@ def draw():
     label("m5", "gn", WIDTH - 0.5, sum(gn_line) / 2)
 
     # outp straight across to its coupler, outn up and over the loads to the upper one
-    outp_wire = (buses["outp"][0], buses["outp"][0] + 3.6)
+    outp_wire = (buses["outp"][0], buses["outp"][0] + 5.0)
     box("tm1", outp_stack[0], outp_wire[0], out_x + 1.0, outp_wire[1])
     outn_column, outn_row, outn_entry = (outn_stack[0], outn_stack[1]), (rail[1] + 2.0, rail[1] + 6.0), (cap_y + 37.0, cap_y + 41.0)
     riser_x = (out_x - 14.0, out_x - 10.0)
