@@ -26,7 +26,7 @@ def draw():
         device = Mos(unit if fingers == 1 else half_tail, x, tail_y, fingers, 1, tail_w)
         row.append((name, device))
         x += device.span + gap
-    ptap_ring(0, 0, WIDTH, 18.0, middles=(6.6,))
+    ptap_ring(0, 0, WIDTH, 18.0)
     via(0.5, 0.1, WIDTH - 0.5, 0.9, 1, 2)
     vss_bar = (-4.0, 0.9)
     via(0.5, vss_bar[0], WIDTH - 0.5, vss_bar[1], 2, 6)
@@ -62,32 +62,30 @@ def draw():
     # input pair A B B A with a dummy at each end, sources down to the tail bar, drains up on Metal3 plates
     pair_y, pair_w = 10.6, 3.0
     near, far = (pair_y + pair_w + 0.24, pair_y + pair_w + 0.84), (pair_y + pair_w + 2.24, pair_y + pair_w + 2.84)
-    source_bar = (8.4, 9.6)
-    buses = {"outn": (17.4, 19.4), "outp": (21.4, 23.0)}
+    source_bar = (6.9, 9.6)
+    load_y = 21.5
+    plate_top = load_y - 0.13
     half_pair = pcell("nmos", w="30u", l="0.13u", ng="10")
     pair_dummy = pcell("nmos", w="3u", l="0.13u", ng="1")
     span = 0.81 + gap + 4 * 5.4 + 3 * gap + gap + 0.81
     x = centre - span / 2
     pair = {"outn": [], "outp": []}
+    drains = {"outn": [], "outp": []}
     for net in (None, "outn", "outp", "outp", "outn", None):
         if net is None:
             device = Mos(pair_dummy, x, pair_y, 1, 0.13, pair_w)
             x0, y0, x1, y1 = device.gate_bar()
-            device.extend([0, 1], 0.16, 6.8)
             device.extend([0, 1], 0.16, y1)
-            box("m1", device.strip(0) - 0.08, y0, device.strip(1) + 0.08, y1)
+            box("m1", device.strip(0) - 0.08, y0, device.strip(1) + 0.08, 17.5)
             x += device.span + gap
             continue
         device = Mos(half_pair, x, pair_y, 10, 0.13, pair_w)
-        left, right = device.ends()
-        pair[net].append((left, right))
+        pair[net].append(device.ends())
         device.extend(range(0, 11, 2), 0.16, source_bar[0])
         device.drain_vias(range(0, 11, 2), *source_bar)
-        drains = [device.strip(k) for k in range(1, 11, 2)]
-        for strip in drains:
-            via(strip - 0.145, pair_y, strip + 0.145, pair_y + pair_w, 1, 3)
-        box("m3", left, pair_y, right, buses[net][1])
-        via(left, buses[net][0], right, buses[net][1], 3, 4)
+        for k in range(1, 11, 2):
+            via(device.strip(k) - 0.145, pair_y, device.strip(k) + 0.145, pair_y + pair_w, 1, 3)
+            drains[net].append(device.strip(k))
         x0, y0, x1, y1 = device.gate_bar()
         if net == "outn":
             via(x0, y0, x1, y1, 1, 2)
@@ -96,50 +94,54 @@ def draw():
                 via(stub, y1, stub + 0.4, far[1], 1, 1)
                 via(stub, far[0], stub + 0.4, far[1], 1, 2)
         x += device.span + gap
-    pair_left = min(left for spans in pair.values() for left, _ in spans)
-    pair_right = max(right for spans in pair.values() for _, right in spans)
+    pair_left, pair_right = pair["outn"][0][0], pair["outn"][1][1]
+    plates = {"outn": pair["outn"], "outp": [(pair["outp"][0][0], pair["outp"][1][1])]}
+    for net, spans in plates.items():
+        for left, right in spans:
+            box("m3", left, pair_y, right, plate_top)
     box("m2", pair_left, source_bar[0], pair_right, source_bar[1])
     line_left = 25.6
     box("m2", line_left, near[0], pair_right, near[1])
     box("m2", line_left, far[0], pair_right, far[1])
 
-    # tail risers from each half's bus to the pair's source bar, placed alike about the centre
-    risers = [centre - 11.0, centre + 11.0]
-    for riser in risers:
-        via(riser - 0.6, bus[0], riser + 0.6, bus[1], 2, 3)
-        box("m3", riser - 0.6, bus[0], riser + 0.6, source_bar[1])
-        via(riser - 0.6, source_bar[0], riser + 0.6, source_bar[1], 2, 3)
+    # Each tail half's bus is doubled on Metal3 and rises to the source bar beside the pair's centre.
+    risers = [(pair_left, pair_left + 5.0), (pair_right - 5.0, pair_right)]
+    for device in tails:
+        left, right = device.ends()
+        via(left, bus[0], right, bus[1], 2, 3)
+    for x0, x1 in risers:
+        box("m3", x0, bus[0], x1, source_bar[1])
+        via(x0, source_bar[0], x1, source_bar[1], 2, 3)
 
-    # loads A B B A with a dummy at each end, vdd rail over the top heads
-    load_y = 24.0
+    # loads in the pair's order with a dummy at each end, each on a via stack straight down to its own pair plate
     load = pcell("rppd", w="2u", l="5.6u", b="0")
-    load_x = [centre - 9.0 + 3.2 * k for k in range(6)]
-    rail = (load_y + 5.73, load_y + 8.0)
-    loads = {"outp": [], "outn": []}
-    for x, net in zip(load_x, (None, "outp", "outn", "outn", "outp", None)):
-        place(load, x, load_y)
-        if net is None:
-            box("m1", x + 0.02, load_y - 0.43, x + 1.98, load_y - 0.13)
-            box("m1", x + (-0.5 if x < centre else 2.2), load_y - 0.43, x + (-0.2 if x < centre else 2.5), rail[0] + 0.3)
-            box("m1", x + (-0.5 if x < centre else 0.02), load_y - 0.43, x + (1.98 if x < centre else 2.5), load_y - 0.13)
-            continue
-        loads[net].append(x)
-        via(x + 0.02, load_y - 0.43, x + 1.98, load_y - 0.13, 1, 5)
-        box("m5", x + 0.02, buses[net][0], x + 1.98, load_y - 0.13)
-        via(x + 0.02, buses[net][0], x + 1.98, buses[net][1], 4, 5)
-    rail_x = (load_x[0] - 0.5, load_x[-1] + 2.5)
+    load_x = {"dummy": [centre - 13.2, centre + 11.2], "outn": [centre - 10.0, centre + 8.0], "outp": [centre - 3.0, centre + 1.0]}
+    rail = (load_y + 5.73, load_y + 8.23)
+    drop = (18.4, plate_top)
+    for net, places in load_x.items():
+        for x in places:
+            place(load, x, load_y)
+            if net == "dummy":
+                side = (x - 0.5, x - 0.2) if x < centre else (x + 2.2, x + 2.5)
+                box("m1", min(side[0], x + 0.02), load_y - 0.43, max(side[1], x + 1.98), load_y - 0.13)
+                box("m1", side[0], load_y - 0.43, side[1], rail[0] + 0.3)
+                continue
+            box("m1", x + 0.02, drop[0], x + 1.98, drop[1])
+            via(x + 0.02, drop[0], x + 1.98, drop[1], 1, 3)
+    rail_x = (centre - 13.7, centre + 13.7)
     box("m1", rail_x[0], rail[0], rail_x[1], rail[1])
-    via(rail_x[0] + 0.3, rail[0] + 0.3, rail_x[1] - 0.3, rail[1], 1, 4)
-    label("m4", "vdd", centre, sum(rail) / 2)
+    via(rail_x[0] + 0.3, rail[0], rail_x[1] - 0.3, rail[1], 1, 2)
+    label("m2", "vdd", centre, sum(rail) / 2)
 
-    # Output buses on Metal4, 2 um apart to keep the outp to outn capacitance down. Each is stacked up to
-    # TopMetal1 near the middle, which halves its run from the farthest half.
-    outn_stack = (centre - 6.6, centre - 2.8)
-    outp_stack = (centre + 6.0, centre + 10.0)
-    box("m4", pair_left, buses["outn"][0], pair_right, buses["outn"][1])
-    box("m4", pair_left, buses["outp"][0], pair_right, buses["outp"][1])
-    via(outn_stack[0], buses["outn"][0], outn_stack[1], buses["outn"][1], 4, 6)
-    via(outp_stack[0], buses["outp"][0], outp_stack[1], buses["outp"][1], 4, 6)
+    # outn joins its two plates on a Metal4 bus and rises to TopMetal1 at the centre, outp rises from its own plate
+    outn_bus = (17.9, 20.4)
+    box("m4", pair_left, outn_bus[0], pair_right, outn_bus[1])
+    for left, right in plates["outn"]:
+        via(left, outn_bus[0], right, outn_bus[1], 3, 4)
+    outn_stack = (centre - 5.0, centre + 5.0, outn_bus[0] + 6.0)
+    via(outn_stack[0], outn_bus[0], outn_stack[1], outn_stack[2], 4, 6)
+    outp_stack = (centre - 5.0, 11.0, centre + 5.0, 16.0)
+    via(*outp_stack, 3, 6)
 
     # couplers: inputs stacked at the left edge, outputs stacked at the right edge with gp and gn between them
     cap_y = 20.0
@@ -158,12 +160,15 @@ def draw():
     label("m5", "gp", WIDTH - 0.5, sum(gp_line) / 2)
     label("m5", "gn", WIDTH - 0.5, sum(gn_line) / 2)
 
-    # outp straight across to its coupler, outn up and over the loads to the upper one
-    outp_wire = (buses["outp"][0], buses["outp"][0] + 5.0)
-    box("tm1", outp_stack[0], outp_wire[0], out_x + 1.0, outp_wire[1])
-    outn_column, outn_row, outn_entry = (outn_stack[0], outn_stack[1]), (rail[1] + 2.0, rail[1] + 6.0), (cap_y + 37.0, cap_y + 41.0)
-    riser_x = (out_x - 14.0, out_x - 10.0)
-    box("tm1", outn_column[0], buses["outn"][0], outn_column[1], outn_row[1])
+    # outp right and up into the lower coupler, outn up over the loads and across into the upper one
+    outp_riser = (out_x - 7.4, out_x - 3.4)
+    outp_entry = (cap_y + 2.0, cap_y + 7.0)
+    box("tm1", outp_stack[0], outp_stack[1], outp_riser[1], outp_stack[3])
+    box("tm1", outp_riser[0], outp_stack[1], outp_riser[1], outp_entry[1])
+    box("tm1", outp_riser[0], outp_entry[0], out_x + 1.0, outp_entry[1])
+    outn_column, outn_row, outn_entry = (centre - 5.0, centre + 5.0), (rail[1] + 4.0, rail[1] + 12.0), (cap_y + 35.0, cap_y + 43.0)
+    riser_x = (out_x - 18.0, out_x - 10.0)
+    box("tm1", outn_column[0], outn_bus[0], outn_column[1], outn_row[1])
     box("tm1", outn_column[0], outn_row[0], riser_x[1], outn_row[1])
     box("tm1", riser_x[0], outn_row[0], riser_x[1], outn_entry[1])
     box("tm1", riser_x[0], outn_entry[0], out_x + 1.0, outn_entry[1])
@@ -207,8 +212,9 @@ def draw():
     vdd_x = pair_left - 6.0
     via(ends["bias"], row_y["bias"] - 0.23, ends["bias"] + 0.6, row_y["bias"] + 0.23, 2, 4)
     box("m4", ends["bias"], row_y["bias"] - 0.23, vdd_x + 1.5, row_y["bias"] + 0.23)
-    box("m4", vdd_x, row_y["bias"] - 0.23, vdd_x + 1.5, rail[0] + 1.8)
-    box("m4", vdd_x, rail[0] + 0.3, rail_x[0] + 1.0, rail[0] + 1.8)
+    box("m4", vdd_x, row_y["bias"] - 0.23, vdd_x + 1.5, rail[1])
+    via(vdd_x, rail[0], vdd_x + 1.5, rail[1], 2, 4)
+    box("m2", vdd_x, rail[0], rail_x[0] + 1.0, rail[1])
 
     # inp and inn from the couplers' bottom plates down to the gate lines
     for net, column, plate_y, line in (("inp", 50.0, cap_y, near), ("inn", 52.0, cap_y + 52.0, far)):
@@ -230,7 +236,64 @@ def draw():
     box("m2", nrt_x - 0.3, 5.95, nrt_x + 0.3, shunt_y + 0.48)
     box("m2", nrt_x - 0.3, 5.95, ref_x + 0.145, 6.35)
 
-    return {}
+    # Resistance paths. Where the block has two mirrored halves (tail halves, pair and load halves), a path runs
+    # through one of them. A single wire (the couplers' feeds, gp, gn) is split down its middle into two halves.
+    paths = {}
+    tail_right = tails[1].ends()
+    pair_half = {net: spans[1] for net, spans in pair.items()}
+    load_half = {net: load_x[net][1] for net in ("outp", "outn")}
+
+    def under(layers, x0, y0, x1, y1, share=1):
+        return [("cuts", layer, drawn_cuts(top, layer, x0, y0, x1, y1) * share) for layer in layers]
+
+    paths["tail, pair sources to the tail"] = [
+        ("spread", "m1", pair_w, 12 * 0.16), ("run", "m1", pair_y - source_bar[1], 12 * 0.16),
+        *under(("v1",), centre, source_bar[0], pair_right, source_bar[1]),
+        ("spread", "m2", pair_right - centre, source_bar[1] - source_bar[0]),
+        *under(("v2",), risers[1][0], source_bar[0], risers[1][1], source_bar[1]),
+        ("run", "m3", source_bar[0] - bus[1], risers[1][1] - risers[1][0]),
+        *under(("v2",), tail_right[0], bus[0], tail_right[1], bus[1]),
+        ("spread", "m3", tail_right[1] - tail_right[0], bus[1] - bus[0]),
+        *under(("v1",), tail_right[0], bus[0], tail_right[1], bus[1]),
+        ("spread", "m1", tail_w, 24 * 0.16)]
+    paths["tail sources to vss"] = [
+        ("spread", "m1", tail_w, 24 * 0.16), ("run", "m1", tail_y - 1.0, 24 * 0.16),
+        *under(("v1",), tail_right[0], 0.1, tail_right[1], 0.9),
+        *under(("v2", "v3", "v4", "tv1"), tail_right[0], vss_bar[0], tail_right[1], vss_bar[1]),
+        ("spread", "tm1", tail_right[1] - tail_right[0], vss_bar[1] - vss_bar[0]),
+        ("run", "tm1", tail_right[0] - WIDTH / 2, vss_bar[1] - vss_bar[0])]
+    for net in ("outp", "outn"):
+        x = load_half[net]
+        paths[f"vdd to the {net} loads"] = [
+            ("run", "m2", x + 2.0 - centre, rail[1] - rail[0]), *under(("v1",), x, rail[0], x + 2.0, rail[1])]
+    for net in ("outp", "outn"):
+        x, (left, right) = load_half[net], pair_half[net]
+        paths[f"{net}, loads to the pair drains"] = [
+            *under(("v1", "v2"), x, drop[0], x + 2.0, drop[1]),
+            ("run", "m3", drop[0] - pair_y - pair_w, right - left),
+            *under(("v2", "v1"), left, pair_y, right, pair_y + pair_w),
+            ("spread", "m1", pair_w, 5 * 0.16)]
+    left, right = pair_half["outp"]
+    paths["outp, pair drains to the coupler"] = [
+        ("spread", "m1", pair_w, 5 * 0.16), *under(("v1", "v2"), left, pair_y, right, pair_y + pair_w),
+        *under(("v3", "v4", "tv1"), centre, outp_stack[1], outp_stack[2], outp_stack[3]),
+        ("run", "tm1", outp_riser[1] - centre, (outp_stack[3] - outp_stack[1]) / 2),
+        ("run", "tm1", outp_entry[1] - outp_stack[1], (outp_riser[1] - outp_riser[0]) / 2),
+        ("run", "tm1", out_x - outp_riser[1], (outp_entry[1] - outp_entry[0]) / 2)]
+    left, right = pair_half["outn"]
+    paths["outn, pair drains to the coupler"] = [
+        ("spread", "m1", pair_w, 5 * 0.16), *under(("v1", "v2"), left, pair_y, right, pair_y + pair_w),
+        ("run", "m3", outn_bus[0] - pair_y - pair_w, right - left),
+        *under(("v3",), left, outn_bus[0], right, outn_bus[1]),
+        ("run", "m4", (left + right) / 2 - outn_stack[1], outn_bus[1] - outn_bus[0]),
+        *under(("v4", "tv1"), centre, outn_bus[0], outn_stack[1], outn_stack[2]),
+        ("run", "tm1", outn_row[1] - outn_bus[0], (outn_column[1] - outn_column[0]) / 2),
+        ("run", "tm1", riser_x[1] - centre, (outn_row[1] - outn_row[0]) / 2),
+        ("run", "tm1", outn_entry[1] - outn_row[0], (riser_x[1] - riser_x[0]) / 2),
+        ("run", "tm1", out_x - riser_x[1], (outn_entry[1] - outn_entry[0]) / 2)]
+    for net, line in (("gp", gp_line), ("gn", gn_line)):
+        paths[f"{net}, coupler plate to the pin"] = [("run", "m5", 0.6, (line[1] - line[0]) / 2)]
+    return paths
 
 
 def rotated(name, x, y, width):
