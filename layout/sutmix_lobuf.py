@@ -133,14 +133,15 @@ def draw():
     via(rail_x[0] + 0.3, rail[0], rail_x[1] - 0.3, rail[1], 1, 2)
     label("m2", "vdd", centre, sum(rail) / 2)
 
-    # outn joins its two plates on a Metal4 bus and rises to TopMetal1 at the centre, outp rises from its own plate
-    outn_bus = (17.9, 20.4)
-    box("m4", pair_left, outn_bus[0], pair_right, outn_bus[1])
+    # Every plate rises to TopMetal1 over the pair. outn joins its two plates on a TopMetal1 bridge over the loads
+    # and outp leaves downwards, so neither net runs on a lower metal over the other's plate.
+    rise = (pair_y + 0.4, pair_y + 5.4)
     for left, right in plates["outn"]:
-        via(left, outn_bus[0], right, outn_bus[1], 3, 4)
-    outn_stack = (centre - 5.0, centre + 5.0, outn_bus[0] + 6.0)
-    via(outn_stack[0], outn_bus[0], outn_stack[1], outn_stack[2], 4, 6)
-    outp_stack = (centre - 5.0, 11.0, centre + 5.0, 16.0)
+        via(left, rise[0], right, rise[1], 3, 6)
+        box("tm1", left, rise[0], right, rise[1] + 7.9)
+    bridge = (rise[1] + 1.9, rise[1] + 7.9)
+    box("tm1", pair_left, bridge[0], pair_right, bridge[1])
+    outp_stack = (centre - 4.0, rise[0], centre + 4.0, rise[1])
     via(*outp_stack, 3, 6)
 
     # couplers: inputs stacked at the left edge, outputs stacked at the right edge with gp and gn between them
@@ -163,12 +164,14 @@ def draw():
     # outp right and up into the lower coupler, outn up over the loads and across into the upper one
     outp_riser = (out_x - 7.4, out_x - 3.4)
     outp_entry = (cap_y + 2.0, cap_y + 7.0)
-    box("tm1", outp_stack[0], outp_stack[1], outp_riser[1], outp_stack[3])
-    box("tm1", outp_riser[0], outp_stack[1], outp_riser[1], outp_entry[1])
+    outp_row = (vss_bar[1] + 1.7, vss_bar[1] + 6.7)
+    box("tm1", outp_stack[0], outp_row[0], outp_stack[2], outp_stack[3])
+    box("tm1", outp_stack[0], outp_row[0], outp_riser[1], outp_row[1])
+    box("tm1", outp_riser[0], outp_row[0], outp_riser[1], outp_entry[1])
     box("tm1", outp_riser[0], outp_entry[0], out_x + 1.0, outp_entry[1])
     outn_column, outn_row, outn_entry = (centre - 5.0, centre + 5.0), (rail[1] + 4.0, rail[1] + 12.0), (cap_y + 35.0, cap_y + 43.0)
     riser_x = (out_x - 18.0, out_x - 10.0)
-    box("tm1", outn_column[0], outn_bus[0], outn_column[1], outn_row[1])
+    box("tm1", outn_column[0], bridge[0], outn_column[1], outn_row[1])
     box("tm1", outn_column[0], outn_row[0], riser_x[1], outn_row[1])
     box("tm1", riser_x[0], outn_row[0], riser_x[1], outn_entry[1])
     box("tm1", riser_x[0], outn_entry[0], out_x + 1.0, outn_entry[1])
@@ -277,17 +280,17 @@ def draw():
     paths["outp, pair drains to the coupler"] = [
         ("spread", "m1", pair_w, 5 * 0.16), *under(("v1", "v2"), left, pair_y, right, pair_y + pair_w),
         *under(("v3", "v4", "tv1"), centre, outp_stack[1], outp_stack[2], outp_stack[3]),
-        ("run", "tm1", outp_riser[1] - centre, (outp_stack[3] - outp_stack[1]) / 2),
-        ("run", "tm1", outp_entry[1] - outp_stack[1], (outp_riser[1] - outp_riser[0]) / 2),
+        ("run", "tm1", outp_stack[3] - outp_row[0], (outp_stack[2] - outp_stack[0]) / 2),
+        ("run", "tm1", outp_riser[1] - centre, (outp_row[1] - outp_row[0]) / 2),
+        ("run", "tm1", outp_entry[1] - outp_row[0], (outp_riser[1] - outp_riser[0]) / 2),
         ("run", "tm1", out_x - outp_riser[1], (outp_entry[1] - outp_entry[0]) / 2)]
     left, right = pair_half["outn"]
     paths["outn, pair drains to the coupler"] = [
         ("spread", "m1", pair_w, 5 * 0.16), *under(("v1", "v2"), left, pair_y, right, pair_y + pair_w),
-        ("run", "m3", outn_bus[0] - pair_y - pair_w, right - left),
-        *under(("v3",), left, outn_bus[0], right, outn_bus[1]),
-        ("run", "m4", (left + right) / 2 - outn_stack[1], outn_bus[1] - outn_bus[0]),
-        *under(("v4", "tv1"), centre, outn_bus[0], outn_stack[1], outn_stack[2]),
-        ("run", "tm1", outn_row[1] - outn_bus[0], (outn_column[1] - outn_column[0]) / 2),
+        *under(("v3", "v4", "tv1"), left, rise[0], right, rise[1]),
+        ("run", "tm1", bridge[1] - rise[0], right - left),
+        ("run", "tm1", (left + right) / 2 - centre, bridge[1] - bridge[0]),
+        ("run", "tm1", outn_row[1] - bridge[0], (outn_column[1] - outn_column[0]) / 2),
         ("run", "tm1", riser_x[1] - centre, (outn_row[1] - outn_row[0]) / 2),
         ("run", "tm1", outn_entry[1] - outn_row[0], (riser_x[1] - riser_x[0]) / 2),
         ("run", "tm1", out_x - riser_x[1], (outn_entry[1] - outn_entry[0]) / 2)]
