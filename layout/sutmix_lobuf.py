@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from layout import drawing
-from layout.drawing import ITF, Mos, box, drawn_cuts, label, path_table, pcell, place, ptap_ring, via, wire
+from layout.drawing import ITF, Mos, box, drawn_cuts, label, path_table, pcell, place, ptap_ring, via
 
 top = drawing.begin("sutmix_lobuf")
 
@@ -70,7 +70,6 @@ def draw():
     span = 0.81 + gap + 4 * 5.4 + 3 * gap + gap + 0.81
     x = centre - span / 2
     pair = {"outn": [], "outp": []}
-    drains = {"outn": [], "outp": []}
     for net in (None, "outn", "outp", "outp", "outn", None):
         if net is None:
             device = Mos(pair_dummy, x, pair_y, 1, 0.13, pair_w)
@@ -85,7 +84,6 @@ def draw():
         device.drain_vias(range(0, 11, 2), *source_bar)
         for k in range(1, 11, 2):
             via(device.strip(k) - 0.145, pair_y, device.strip(k) + 0.145, pair_y + pair_w, 1, 3)
-            drains[net].append(device.strip(k))
         x0, y0, x1, y1 = device.gate_bar()
         if net == "outn":
             via(x0, y0, x1, y1, 1, 2)
@@ -161,7 +159,7 @@ def draw():
     label("m5", "gp", WIDTH - 0.5, sum(gp_line) / 2)
     label("m5", "gn", WIDTH - 0.5, sum(gn_line) / 2)
 
-    # outp right and up into the lower coupler, outn up over the loads and across into the upper one
+    # outp down past the pair, right and up into the lower coupler, outn up over the loads into the upper one
     outp_riser = (out_x - 7.4, out_x - 3.4)
     outp_entry = (cap_y + 2.0, cap_y + 7.0)
     outp_row = (vss_bar[1] + 1.7, vss_bar[1] + 6.7)
