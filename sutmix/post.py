@@ -192,8 +192,53 @@ def noise(folder, temp_c):
             "lo_gates_mv": float(np.max(lo) - np.min(lo)) / 2 * 1e3}
 
 
+LPF_STEP_S = 10e-9
+LPF_BEFORE_S = (8e-9, 10e-9)
+LPF_FINAL_S = (38e-9, 44e-9)
+LPF_LEVELS = (0.3, 0.9)
+
+
+def rise_time(time, value, start, level):
+    """First time after start at which the value reaches the level, interpolated between samples."""
+    after = np.nonzero((time >= start) & (value >= level))[0]
+    if len(after) == 0:
+        raise measure.MeasurementError(f"the response never reaches {level:g} of its step")
+    index = after[0]
+    if index == 0 or time[index - 1] < start:
+        return float(time[index])
+    low, high = value[index - 1], value[index]
+    return float(time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1]))
+
+
+def lpf(folder):
+    """Time constant of the low-pass from its differential step response, taken between 30% and 90% of the
+    step so that the DAC's edge and the IF pole ahead of it drop out. The LO ripple is averaged over one
+    LO period first."""
+    record = measure.read_wrdata(folder / "lpf_row.txt", ["ifp", "ifn", "inp", "inn"])
+    time, output = differential(record, "inp", "inn")
+    _, source = differential(record, "ifp", "ifn")
+    width = round(1 / LO_HZ / (time[1] - time[0]))
+    if width < 1 or len(time) < 4 * width:
+        raise measure.MeasurementError(f"lpf_row.txt: {len(time)} samples for an LO period of {width}")
+    smooth = np.convolve(output, np.ones(width) / width, mode="valid")
+    time = time[(width - 1) // 2:][:len(smooth)]
+    source = source[(width - 1) // 2:][:len(smooth)]
+    before = measure.mean(*measure.window(time, smooth, *LPF_BEFORE_S))
+    final = measure.mean(*measure.window(time, smooth, *LPF_FINAL_S))
+    step = final - before
+    source_step = (measure.mean(*measure.window(time, source, *LPF_FINAL_S))
+                   - measure.mean(*measure.window(time, source, *LPF_BEFORE_S)))
+    if not abs(step) > 1e-3:
+        raise measure.MeasurementError(f"lpf_row.txt: a step of {step * 1e3:.4g} mV at the low-pass output")
+    share = (smooth - before) / step
+    early, late = (rise_time(time, share, LPF_STEP_S, level) for level in LPF_LEVELS)
+    tau = (late - early) / math.log((1 - LPF_LEVELS[0]) / (1 - LPF_LEVELS[1]))
+    return {"tau_ns": tau * 1e9, "t63_ns": (rise_time(time, share, LPF_STEP_S, 1 - math.exp(-1)) - LPF_STEP_S) * 1e9,
+            "step_mv": abs(step) * 1e3, "if_step_mv": abs(source_step) * 1e3}
+
+
 BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise, "headroom": headroom,
-           "startup": startup}
+           "startup": startup, "lpf": lpf}
 
 
 def main(arguments):
