@@ -112,9 +112,14 @@ def draw():
     box("m2", -switch_u - 0.9, nmos_y - 0.54, enable[2], nmos_y - 0.24)
     via(-switch_u - 0.9, nmos_y - 0.54, -switch_u - 0.4, nmos_y - 0.24, 1, 2)
     label("m2", "trim_en", (enable[0] + enable[2]) / 2, nmos_y - 1.5)
-    box("m2", enable_bar[0], enable_bar[1], enable_bar[2], pmos_top + 0.54)
-    box("m2", enable_bar[0], pmos_top + 0.24, switch_u + 0.9, pmos_top + 0.54)
-    via(switch_u + 0.4, pmos_top + 0.24, switch_u + 0.9, pmos_top + 0.54, 1, 2)
+    # The inverse leaves the cell's output pin beside the axis and moves onto it above the NMOS gate line, then
+    # lands on both PMOS gate straps, to keep its coupling to ifp and ifn equal.
+    box("m2", enable_bar[0], enable_bar[1], enable_bar[2], nmos_y + 0.3)
+    box("m2", -0.115, nmos_y, enable_bar[2], nmos_y + 0.3)
+    box("m2", -0.115, nmos_y, 0.115, pmos_top + 0.54)
+    box("m2", -switch_u - 0.9, pmos_top + 0.24, switch_u + 0.9, pmos_top + 0.54)
+    for s in SIDES:
+        via(s * (switch_u + 0.4), pmos_top + 0.24, s * (switch_u + 0.9), pmos_top + 0.54, 1, 2)
 
     # PMOS well with its tap row over the gate line
     tap_y = pmos_top + 1.1
