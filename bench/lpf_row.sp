@@ -27,19 +27,22 @@ xcadcp ifp 0 cap_cmim w=12.9u l=12.9u
 xcadcn ifn 0 cap_cmim w=12.9u l=12.9u
 ccmp cmp 0 5f
 
-* The step comes from the trim DAC (code 16 to 31 at 10 ns), so the IF outputs drive the low-pass through the
-* loads' own impedance. The comparator stays in reset, as between strobes.
+* The steps come from the trim DAC, so the IF outputs drive the low-pass through the loads' own impedance.
+* Code 16 to 31 at 10 ns with the comparator in reset, then a strobe at 30 ns that latches it, and code 31 back
+* to 16 at 45 ns. A search settles the low-pass with the comparator in reset and then strobes it, and the two
+* states load inp and inn differently.
 vc4 c4 0 {vdd}
-vc3 c3 0 pwl(0 0 10n 0 10.1n {vdd})
-vc2 c2 0 pwl(0 0 10n 0 10.1n {vdd})
-vc1 c1 0 pwl(0 0 10n 0 10.1n {vdd})
-vc0 c0 0 pwl(0 0 10n 0 10.1n {vdd})
+vc3 c3 0 pwl(0 0 10n 0 10.1n {vdd} 45n {vdd} 45.1n 0)
+vc2 c2 0 pwl(0 0 10n 0 10.1n {vdd} 45n {vdd} 45.1n 0)
+vc1 c1 0 pwl(0 0 10n 0 10.1n {vdd} 45n {vdd} 45.1n 0)
+vc0 c0 0 pwl(0 0 10n 0 10.1n {vdd} 45n {vdd} 45.1n 0)
 vtrim trim_en 0 {vdd}
-vclk cmp_clk 0 0
+vclk clk_s 0 pwl(0 0 30n 0 30.1n {vdd})
+xclkbuf cmp_clk clk_s vdd 0 sg13g2_buf_4
 
 .control
 save v(ifp) v(ifn) v(xdut.inp) v(xdut.inn)
-tran 5p 45n 0 5p
+tran 5p 62n 0 5p
 linearize v(ifp) v(ifn) v(xdut.inp) v(xdut.inn)
 wrdata lpf_row.txt v(ifp) v(ifn) v(xdut.inp) v(xdut.inn)
 .endc

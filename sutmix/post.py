@@ -192,28 +192,35 @@ def noise(folder, temp_c):
             "lo_gates_mv": float(np.max(lo) - np.min(lo)) / 2 * 1e3}
 
 
-LPF_STEP_S = 10e-9
-LPF_BEFORE_S = (8e-9, 10e-9)
-LPF_FINAL_S = (38e-9, 44e-9)
-LPF_LEVELS = (0.3, 0.9)
+# each comparator phase: the code step and the centres of three equally spaced windows after it, in s
+LPF_PHASES = {"reset": (10e-9, (13e-9, 19e-9, 25e-9)), "latched": (45e-9, (48e-9, 54e-9, 60e-9))}
+LPF_HALF_WINDOW_S = 0.5e-9
 
 
-def rise_time(time, value, start, level):
-    """First time after start at which the value reaches the level, interpolated between samples."""
-    after = np.nonzero((time >= start) & (value >= level))[0]
-    if len(after) == 0:
-        raise measure.MeasurementError(f"the response never reaches {level:g} of its step")
-    index = after[0]
-    if index == 0 or time[index - 1] < start:
-        return float(time[index])
-    low, high = value[index - 1], value[index]
-    return float(time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1]))
+def three_point(time, value, step_at, centres):
+    """Time constant of the tail A + B exp(-t / tau) from its means over three equally spaced windows, and the
+    step from the level just before step_at to the final level A.
+
+    The three windows need no settled final level, so the residue of an earlier step or of a strobe's kick,
+    which decays with the same pole, drops out as well. The first window lies well past the DAC's edge and the
+    IF pole ahead of the low-pass."""
+    first, middle, last = (measure.mean(*measure.window(time, value, centre - LPF_HALF_WINDOW_S,
+                                                        centre + LPF_HALF_WINDOW_S)) for centre in centres)
+    before = measure.mean(*measure.window(time, value, step_at - 2.5e-9, step_at - 0.5e-9))
+    near, far = middle - first, last - middle
+    if not (abs(near) > 1e-4 and near * far > 0 and abs(far) < abs(near)):
+        raise measure.MeasurementError(f"not a settling tail: steps of {near * 1e3:.4g} mV and {far * 1e3:.4g} mV")
+    spacing = centres[1] - centres[0]
+    decay = far / near
+    tau = spacing / -math.log(decay)
+    final = first + near / (1 - decay)
+    return tau, final - before
 
 
 def lpf(folder):
-    """Time constant of the low-pass from its differential step response, taken between 30% and 90% of the
-    step so that the DAC's edge and the IF pole ahead of it drop out. The LO ripple is averaged over one
-    LO period first."""
+    """The low-pass time constant after a code step with the comparator in reset, as in the search's settle
+    cycle, and for reference after a step with it latched, as in the strobe cycle. The LO ripple is averaged
+    over one LO period first."""
     record = measure.read_wrdata(folder / "lpf_row.txt", ["ifp", "ifn", "inp", "inn"])
     time, output = differential(record, "inp", "inn")
     _, source = differential(record, "ifp", "ifn")
@@ -222,20 +229,15 @@ def lpf(folder):
         raise measure.MeasurementError(f"lpf_row.txt: {len(time)} samples for an LO period of {width}")
     smooth = np.convolve(output, np.ones(width) / width, mode="valid")
     time = time[(width - 1) // 2:][:len(smooth)]
-    source = source[(width - 1) // 2:][:len(smooth)]
-    before = measure.mean(*measure.window(time, smooth, *LPF_BEFORE_S))
-    final = measure.mean(*measure.window(time, smooth, *LPF_FINAL_S))
-    step = final - before
-    source_step = (measure.mean(*measure.window(time, source, *LPF_FINAL_S))
-                   - measure.mean(*measure.window(time, source, *LPF_BEFORE_S)))
-    if not abs(step) > 1e-3:
-        raise measure.MeasurementError(f"lpf_row.txt: a step of {step * 1e3:.4g} mV at the low-pass output")
-    share = (smooth - before) / step
-    early, late = (rise_time(time, share, LPF_STEP_S, level) for level in LPF_LEVELS)
-    tau = (late - early) / math.log((1 - LPF_LEVELS[0]) / (1 - LPF_LEVELS[1]))
-    return {"tau_ns": tau * 1e9, "t63_ns": (rise_time(time, share, LPF_STEP_S, 1 - math.exp(-1)) - LPF_STEP_S) * 1e9,
-            "step_mv": abs(step) * 1e3, "if_step_mv": abs(source_step) * 1e3}
-
+    source = np.convolve(source, np.ones(width) / width, mode="valid")
+    found = {}
+    for phase, (step_at, centres) in LPF_PHASES.items():
+        tau, step = three_point(time, smooth, step_at, centres)
+        source_step = (measure.mean(*measure.window(time, source, centres[2] - LPF_HALF_WINDOW_S, centres[2] + LPF_HALF_WINDOW_S))
+                       - measure.mean(*measure.window(time, source, step_at - 2.5e-9, step_at - 0.5e-9)))
+        found |= {f"tau_{phase}_ns": tau * 1e9, f"step_{phase}_mv": abs(step) * 1e3,
+                  f"if_step_{phase}_mv": abs(source_step) * 1e3}
+    return {"tau_ns": found["tau_reset_ns"], **found}
 
 BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise, "headroom": headroom,
            "startup": startup, "lpf": lpf}
