@@ -83,8 +83,8 @@ def draw():
         nmos = Mos(pcell("nmos", w="4u", l="0.13u", ng="2"), s * switch_u, nmos_y, 2, 0.13, 2.0, mirror=s < 0)
         pmos = Mos(pcell("pmos", w="8u", l="0.13u", ng="2"), s * switch_u, pmos_y, 2, 0.13, 4.0, mirror=s < 0)
         switches[s] = (nmos, pmos)
-        gate_n = nmos.gate_bar(above=False)
-        gate_p = pmos.gate_bar(above=True)
+        nmos.gate_bar(above=False)
+        pmos.gate_bar(above=True)
         for k in (0, 2):
             for device, y0, y1 in ((nmos, nmos_y, nmos_top), (pmos, pmos_y, pmos_top)):
                 via(device.strip(k) - 0.145, y0, device.strip(k) + 0.145, y1, 1, 2)
@@ -105,7 +105,6 @@ def draw():
         label("m2", "ifp" if s < 0 else "ifn", s * 1.9, channel[0])
 
     # gate lines: poly across the axis, trim_en from the inverter's input, the inverse from its output
-    nmos, pmos = switches[-1][0], switches[1][1]
     box("poly", -switch_u - 0.3, nmos_y - 0.64, switch_u + 0.3, nmos_y - 0.14)
     box("poly", -switch_u - 0.3, pmos_top + 0.14, switch_u + 0.3, pmos_top + 0.64)
     box("m2", enable[0], enable[1], enable[2], nmos_y - 0.24)
