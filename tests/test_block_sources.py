@@ -12,7 +12,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = {"0", "vss", "vdd", "gnd"}
-DRIVEN_PINS = {"ibias", "c4", "c3", "c2", "c1", "c0", "trim_en", "cmp_clk"}
+# the code's complement is made by kit inverters straight from the code pins, so it is driven as they are
+DRIVEN_PINS = {"ibias", "c4", "c3", "c2", "c1", "c0", "cb4", "cb3", "cb2", "cb1", "cb0", "trim_en", "cmp_clk"}
 SOURCES = "vieFfGgHh"
 
 
