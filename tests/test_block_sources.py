@@ -75,11 +75,11 @@ def ideal_sources(deck_text):
         if words[0][0] in "xX" and words[-1].lower().startswith("sutmix"):
             continue
         for net in (word.lower() for word in element_nets(words)):
-            if net not in nets or net in SUPPLIES:
+            if net not in nets or net in SUPPLIES or net in DRIVEN_PINS:
                 continue
             if net not in pins:
                 found.append(f"{words[0]} on {net}")
-            elif words[0][0] in SOURCES and net not in DRIVEN_PINS:
+            elif words[0][0] in SOURCES:
                 found.append(f"{words[0]} on {net}")
     return found
 
