@@ -96,6 +96,8 @@ build/lef/%.lef: build/layout/%.gds layout/lef.tcl
 # the blocks drawn beyond the core, each with its own analog configuration
 BLOCKS := sutmix_lobuf sutmix_comp sutmix_lpf
 
+.PRECIOUS: build/layout/%.gds build/extracted/%_merged.spice build/lef/%.lef
+
 build/layout/%.gds: layout/%.py layout/drawing.py | venv
 	$(PYTHON) layout/$*.py
 

@@ -36,7 +36,7 @@ def draw():
     ifp_track, ifn_track = (6.5, 7.5), (8.5, 9.5)
     inverter_y = 7.63
     nmos_y, pmos_y = 13.0, 18.5
-    nmos_top, pmos_top = nmos_y + 2.0, pmos_y + 4.0
+    nmos_top, pmos_top = nmos_y + 2.0, pmos_y + 8.0
     channel = (nmos_top + 0.25, pmos_y - 0.25)
     switch_u = 1.0                            # inner edge of each switch pair
     riser_u = (2.8, 3.3)                      # IF risers from the tracks to the switches
@@ -81,7 +81,7 @@ def draw():
     switches = {}
     for s in SIDES:
         nmos = Mos(pcell("nmos", w="4u", l="0.13u", ng="2"), s * switch_u, nmos_y, 2, 0.13, 2.0, mirror=s < 0)
-        pmos = Mos(pcell("pmos", w="8u", l="0.13u", ng="2"), s * switch_u, pmos_y, 2, 0.13, 4.0, mirror=s < 0)
+        pmos = Mos(pcell("pmos", w="16u", l="0.13u", ng="2"), s * switch_u, pmos_y, 2, 0.13, 8.0, mirror=s < 0)
         switches[s] = (nmos, pmos)
         nmos.gate_bar(above=False)
         pmos.gate_bar(above=True)

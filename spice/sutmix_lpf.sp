@@ -5,10 +5,10 @@ xinv trim_enb trim_en vdd vss sg13g2_inv_1
 
 * transmission gates, closed by trim_en
 xsnp ifp trim_en tp vss sg13_lv_nmos w=4u l=0.13u ng=2
-xspp ifp trim_enb tp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xspp ifp trim_enb tp vdd sg13_lv_pmos w=16u l=0.13u ng=2
 xsnn ifn trim_en tn vss sg13_lv_nmos w=4u l=0.13u ng=2
-xspn ifn trim_enb tn vdd sg13_lv_pmos w=8u l=0.13u ng=2
-* about 250 ohm on; open, they add under 10 fF to each IF output
+xspn ifn trim_enb tn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+* The PMOS carries the path at 1.08 V and -40 C, where the NMOS has about 0.32 V of drive (980 ohm with 8 um).
 
 * RC, tau near 4 ns with the 410 ohm IF source and the gates
 xrp tp inp vss rppd w=2u l=4.4u b=0
