@@ -94,7 +94,8 @@ build/lef/%.lef: build/layout/%.gds layout/lef.tcl
 	test -s $@
 
 # the blocks drawn beyond the core, each with its own analog configuration
-BLOCKS := sutmix_lobuf sutmix_comp sutmix_lpf
+# every block with a layout script of its own, beside the core
+BLOCKS := $(filter-out sutmix_core,$(basename $(notdir $(wildcard layout/sutmix_*.py))))
 
 .PRECIOUS: build/layout/%.gds build/extracted/%_merged.spice build/lef/%.lef
 
@@ -117,12 +118,16 @@ $(foreach block,$(BLOCKS),$(eval $(call block_checks,$(block))))
 .PHONY: blocks.gds
 blocks.gds: $(addsuffix .gds,$(BLOCKS))
 
-kit-rules: $(CORE_GDS)
+kit-rules: $(CORE_GDS) $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
+	$(foreach block,$(BLOCKS),$(PYTHON) -m layout.kit_rules build/layout/$(block).gds --cell $(block) &&) true
 
-signoff: all $(CORE_NETLIST) build/lef/sutmix_core.lef
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix.toml
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml
+# every configuration in signoff/ runs, and any one that does not pass fails the target
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all $(CORE_NETLIST) build/lef/sutmix_core.lef $(foreach block,$(BLOCKS),build/extracted/$(block)_merged.spice build/lef/$(block).lef)
+	failed=0; for configuration in $(CONFIGURATIONS); do \
+		PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $$configuration || failed=1; done; exit $$failed
 
 test: pytest kit-rules signoff
 
