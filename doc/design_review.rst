@@ -279,3 +279,22 @@ wiring, bias or model branch of this work before the three were merged, the row 
        held gain over the conversion gain measured in the same bench, and the gate-bias resistors counted at
        2.45 GHz.
      - ``noise`` at three corners in sign-off, with the post-processing tests in ``tests/test_post.py``.
+   * - P1
+     - Extraction renames every device of a drawn block, so the trim's mismatch witness in the LO buffer and
+       ``headroom``'s device probes in the bias and the buffer stop working once those blocks are drawn.
+     - every trim run; the headroom record
+     - The trim's witness is a tied-off kit device of the testbench (``xwitness``), which both sessions print.
+       ``make typ`` reads gm on the transconductor's own bench. ``headroom`` still probes devices in the bias and
+       the buffer, and that is open until it reads node voltages.
+     - ``tests/test_probes.py`` resolves every ``@`` probe in ``bench/`` and ``sutmix/`` against the deck it runs
+       in and fails on one that enters a block with a layout in ``signoff/sutmix.toml``. The trim at tt on seed 1
+       gave the same code and residual with the new witness as in the CI run before it.
+   * - P4
+     - ``bench/lobuf.sp`` fed the buffer's tail and ``vgsw`` from ideal sources and loaded it with ideal sinks,
+       and read 13% more swing at the slow corner than the whole mixer.
+     - the buffer's own row
+     - Each drawn block's row bench holds its real neighbours: the bias and the extracted core around the
+       buffer, the whole mixer around the low-pass.
+     - ``tests/test_block_sources.py`` fails a block bench with a bench element on a net between blocks or an
+       ideal source on an RF or LO pin, and flags ``bench/lobuf.sp``. The buffer's row bench on the schematic
+       buffer with the mixer's 20 fF gate wiring read ``headroom``'s swing within 0.01% at every corner.

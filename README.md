@@ -202,6 +202,48 @@ caught by LVS.
 
 ![Core layout](doc/core_layout.png)
 
+## Drawn blocks
+
+The LO buffer and the low-pass are drawn as well, each by a short gdstk script in `layout/` on the core's grid and
+PCell rules, sharing the primitives of `layout/drawing.py` (PCell placement, vias, rings, the path-resistance table
+and the metal tie check). Each has its own configuration of kind analog (`signoff/sutmix_lobuf.toml`,
+`signoff/sutmix_lpf.toml`) with a limits file of the project's own, one row at the three corners, and a LEF
+abstract from Magic that sign-off's `lef` check judges. `make sutmix_lobuf.gds` and `make sutmix_lpf.gds` draw,
+check and extract them and render `doc/sutmix_lobuf_layout.png` and `doc/sutmix_lpf_layout.png`. The whole-mixer
+benches still run these two blocks from their schematics, because they have no `layout` key in
+`signoff/sutmix.toml` yet. The comparator and the bias are not drawn yet.
+
+| Block | Size | Matching | Row (limit) | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| sutmix_lobuf | 146.0 x 124.7 um | input pair and loads A B B A with dummies, tail halves about the reference | LO at the core's gates (at least 420 mV peak differential) | 501.0 mV | 452.1 mV | 501.7 mV |
+| sutmix_lpf | 203.1 x 45.1 um | RC halves mirrored about the axis, switches side by side | time constant, switches closed, comparator in reset (at most 6 ns) | 3.66 ns | 5.18 ns | 2.89 ns |
+
+The buffer's row bench holds the schematic bias and the extracted core, with the LO from its 50 ohm source. On the
+schematic buffer with the mixer's 20 fF gate wiring estimate it reads `headroom`'s swing within 0.01% at every
+corner. The extracted buffer reads 7.5%, 9.2% and 5.2% below `headroom` (tt, ss, ff), because its outputs are past
+their RC pole and the drawn wiring adds about 40 fF to each. The issue's 2% agreement will be judged once the
+mixer runs the extracted buffer, where `headroom` sees the same wiring, and the estimate in `spice/sutmix.sp` must
+go at the same time. The low-pass row runs in the whole mixer around the extracted core. Its PMOS switches were
+widened from 8 um to 16 um, because at 1.08 V and -40 C the NMOS has about 0.32 V of drive and the gate was 980 ohm
+on, which gave 6.74 ns at ss. The figures are from `signoff run` of each configuration in the work tree.
+
+| Path (one side) | Ohm |
+|---|---|
+| buffer: pair sources to the tail | 0.703 |
+| buffer: tail sources to vss | 0.102 |
+| buffer: vdd to the outp, outn loads | 0.278, 0.401 |
+| buffer: loads to the pair drains | 0.783 |
+| buffer: pair drains to the coupler, outp, outn | 0.798, 0.729 |
+| buffer: coupler plate to the gp, gn pin | 0.088 |
+| low-pass: ifp pin to the switch | 0.218 |
+| low-pass: switch to the series resistor | 0.455 |
+| low-pass: series resistor to the capacitor plate | 0.500 |
+| low-pass: ring to the capacitor plate (vss) | 0.107 |
+
+`xschem/sutmix.sym` and `xschem/sutmix_core.sym` place the mixer and the core in a schematic. Their pins are the
+subcircuits' ports in order (`tests/test_symbols.py`), and each is a primitive whose netlist line calls the
+subcircuit, so the including netlist must read `spice/sutmix.sp` or the core's netlist.
+
 ## Crossings
 
 `make crossings` runs the short benches once, without mismatch, around the extracted core at five crossings of

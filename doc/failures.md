@@ -281,3 +281,31 @@ it to 1.49 us.
 strong-inversion reference's gate would give it. The other NMOS outputs now take the pin's current through a copy
 into the old 24/17 um weak-inversion unit, trimmed to 1:1 at typical (0.986 to 1.027 over the corners).
 
+## The LO buffer lost swing to its drawn wiring
+
+The buffer's outputs sit past their RC pole (380 ohm into about 0.4 pF), so the 40 fF to 45 fF that the drawing
+adds to each output cost about 10% of the swing at the gates (499 mV against 567 mV on the schematic block at tt).
+Taking the extracted capacitance off those two nets in a test gave 554 mV back, and moving `outn` onto a TopMetal1
+bridge gained only 2 mV. The row still holds 420 mV with 32 mV to spare at ss. A tighter drawing of the pair's
+drains and shorter coupler feeds is what is left to try.
+
+## The buffer's first heads were several ohms
+
+The kit's stack gives 9 ohm for each cut from Via1 to Via4 and 2.2 ohm for each TopVia1 cut, so load heads stacked
+to Metal5 with four cuts a level came to several ohms. Each load now sits over its own pair half on a 24-cut
+Metal1 drop, and every TopVia1 array has at least 25 cuts.
+
+## The low-pass was slow at the cold slow corner
+
+At 1.08 V and -40 C the transmission gate's NMOS has about 0.32 V of gate drive, so the 8 um PMOS carried the path
+alone at about 980 ohm, and the time constant was 6.74 ns against 6 ns (6.40 ns on the schematic block). The PMOS
+switches are now 16 um, which gives 5.18 ns. A first reading of 6.44 ns came from a 30% to 90% fit against a final
+level that had not settled. The post function now takes three equally spaced windows on the tail, which need no
+final level.
+
+## The comparator's state changes the low-pass
+
+Latched, the comparator loads the low-pass more than in reset, and the time constant rises by about 47% at tt. The
+row reads it with the comparator in reset, as in the search's settling cycle, and prints the latched value beside
+it.
+
