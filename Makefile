@@ -72,7 +72,7 @@ pytest: all
 	$(PYTHON) -m pytest -q tests
 
 # drawn core: GDS, Magic's extraction, then our finger-merged netlist that sign-off simulates
-$(CORE_GDS): layout/sutmix_core.py | venv
+$(CORE_GDS): layout/sutmix_core.py layout/drawing.py | venv
 	$(PYTHON) layout/sutmix_core.py
 
 $(CORE_NETLIST): $(CORE_GDS) layout/magic.toml layout/merge_fingers.py spice/sutmix_core.sp spice/sutmix_gm.sp spice/sutmix_quad.sp \
@@ -81,17 +81,53 @@ $(CORE_NETLIST): $(CORE_GDS) layout/magic.toml layout/merge_fingers.py spice/sut
 	$(PYTHON) layout/merge_fingers.py build/extracted/sutmix_core.spice $@
 
 .PHONY: core.gds kit-rules
-core.gds: netlists $(CORE_NETLIST)
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml --only drc,lvs,pex
+core.gds: netlists $(CORE_NETLIST) build/lef/sutmix_core.lef
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml --only drc,lvs,pex,lef
 	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
 	klayout -zz -r layout/render.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png
 
-kit-rules: $(CORE_GDS)
-	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
+# LEF abstracts of the drawn blocks, for the integrator
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	CELL=$* GDS=$(CURDIR)/$< LEF=$(CURDIR)/$@ magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/lef/$*.log 2>&1
+	test -s $@
 
-signoff: all $(CORE_NETLIST)
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix.toml
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sutmix_core.toml
+# the blocks drawn beyond the core, each with its own analog configuration
+# every block with a layout script of its own, beside the core
+BLOCKS := $(filter-out sutmix_core,$(basename $(notdir $(wildcard layout/sutmix_*.py))))
+
+.PRECIOUS: build/layout/%.gds build/extracted/%_merged.spice build/lef/%.lef
+
+build/layout/%.gds: layout/%.py layout/drawing.py | venv
+	$(PYTHON) layout/$*.py
+
+build/extracted/%_merged.spice: build/layout/%.gds layout/magic_%.toml layout/merge_fingers.py spice/%.sp
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff extract layout/magic_$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+define block_checks
+.PHONY: $(1).gds
+$(1).gds: netlists build/extracted/$(1)_merged.spice build/lef/$(1).lef
+	PATH=$(CURDIR)/.venv/bin:$$$$PATH signoff run signoff/$(1).toml --only drc,lvs,pex,lef
+	$(PYTHON) -m layout.kit_rules build/layout/$(1).gds --cell $(1)
+	klayout -zz -r layout/render.py -rd gds=build/layout/$(1).gds -rd png=doc/$(1)_layout.png
+endef
+$(foreach block,$(BLOCKS),$(eval $(call block_checks,$(block))))
+
+.PHONY: blocks.gds
+blocks.gds: $(addsuffix .gds,$(BLOCKS))
+
+kit-rules: $(CORE_GDS) $(foreach block,$(BLOCKS),build/layout/$(block).gds)
+	$(PYTHON) -m layout.kit_rules $(CORE_GDS) --cell sutmix_core
+	$(foreach block,$(BLOCKS),$(PYTHON) -m layout.kit_rules build/layout/$(block).gds --cell $(block) &&) true
+
+# every configuration in signoff/ runs, and any one that does not pass fails the target
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all $(CORE_NETLIST) build/lef/sutmix_core.lef $(foreach block,$(BLOCKS),build/extracted/$(block)_merged.spice build/lef/$(block).lef)
+	failed=0; for configuration in $(CONFIGURATIONS); do \
+		PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $$configuration || failed=1; done; exit $$failed
 
 test: pytest kit-rules signoff
 

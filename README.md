@@ -126,9 +126,9 @@ the schematic, but their run folders show the extracted core in the netlist they
 Nothing stays open in `signoff/pending`. The trim step and reach have thin margins at two crossings, so they are
 held on their 24-sample spread as well (Mismatch record).
 
-`make typ` at tt_1v20_27c around this release's extracted core (commit 29ae766) gave 8.31 dB against 10.62 dB for
-(2/pi) gm RL, with gm = 11.91 mS of one transconductor device at 0.925 mA (schematic operating point) and
-RL = 448 ohm from the kit's rppd. The 2.3 dB difference is the RF coupler and pin loss (1.0 dB from `make review`), the LO slope and the
+`make typ` at tt_1v20_27c around the extracted core gave 8.33 dB against 10.84 dB for (2/pi) gm RL, with
+gm = 12.22 mS of one transconductor device at 0.961 mA (on the transconductor's own bench, its drains held at the
+quad sources' level) and RL = 448 ohm from the kit's rppd. The 2.5 dB difference is the RF coupler and pin loss (1.0 dB from `make review`), the LO slope and the
 capacitance at the quad's sources, the output conductance of the short switches (the LO-on load is near
 410 ohm), and the IF pole.
 
@@ -201,6 +201,48 @@ fault (`tests/faults/core_bleed_via_missing.patch`, a Via2 left out between the 
 caught by LVS.
 
 ![Core layout](doc/core_layout.png)
+
+## Drawn blocks
+
+The LO buffer and the low-pass are drawn as well, each by a short gdstk script in `layout/` on the core's grid and
+PCell rules, sharing the primitives of `layout/drawing.py` (PCell placement, vias, rings, the path-resistance table
+and the metal tie check). Each has its own configuration of kind analog (`signoff/sutmix_lobuf.toml`,
+`signoff/sutmix_lpf.toml`) with a limits file of the project's own, one row at the three corners, and a LEF
+abstract from Magic that sign-off's `lef` check judges. `make sutmix_lobuf.gds` and `make sutmix_lpf.gds` draw,
+check and extract them and render `doc/sutmix_lobuf_layout.png` and `doc/sutmix_lpf_layout.png`. The whole-mixer
+benches still run these two blocks from their schematics, because they have no `layout` key in
+`signoff/sutmix.toml` yet. The comparator and the bias are not drawn yet.
+
+| Block | Size | Matching | Row (limit) | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| sutmix_lobuf | 146.0 x 124.7 um | input pair and loads A B B A with dummies, tail halves about the reference | LO at the core's gates (at least 420 mV peak differential) | 501.0 mV | 452.1 mV | 501.7 mV |
+| sutmix_lpf | 203.1 x 45.1 um | RC halves mirrored about the axis, switches side by side | time constant, switches closed, comparator in reset (at most 6 ns) | 3.66 ns | 5.18 ns | 2.89 ns |
+
+The buffer's row bench holds the schematic bias and the extracted core, with the LO from its 50 ohm source. On the
+schematic buffer with the mixer's 20 fF gate wiring estimate it reads `headroom`'s swing within 0.01% at every
+corner. The extracted buffer reads 7.5%, 9.2% and 5.2% below `headroom` (tt, ss, ff), because its outputs are past
+their RC pole and the drawn wiring adds about 40 fF to each. The issue's 2% agreement will be judged once the
+mixer runs the extracted buffer, where `headroom` sees the same wiring, and the estimate in `spice/sutmix.sp` must
+go at the same time. The low-pass row runs in the whole mixer around the extracted core. Its PMOS switches were
+widened from 8 um to 16 um, because at 1.08 V and -40 C the NMOS has about 0.32 V of drive and the gate was 980 ohm
+on, which gave 6.74 ns at ss. The figures are from `signoff run` of each configuration in the work tree.
+
+| Path (one side) | Ohm |
+|---|---|
+| buffer: pair sources to the tail | 0.703 |
+| buffer: tail sources to vss | 0.102 |
+| buffer: vdd to the outp, outn loads | 0.278, 0.401 |
+| buffer: loads to the pair drains | 0.783 |
+| buffer: pair drains to the coupler, outp, outn | 0.798, 0.729 |
+| buffer: coupler plate to the gp, gn pin | 0.088 |
+| low-pass: ifp pin to the switch | 0.218 |
+| low-pass: switch to the series resistor | 0.455 |
+| low-pass: series resistor to the capacitor plate | 0.500 |
+| low-pass: ring to the capacitor plate (vss) | 0.107 |
+
+`xschem/sutmix.sym` and `xschem/sutmix_core.sym` place the mixer and the core in a schematic. Their pins are the
+subcircuits' ports in order (`tests/test_symbols.py`), and each is a primitive whose netlist line calls the
+subcircuit, so the including netlist must read `spice/sutmix.sp` or the core's netlist.
 
 ## Crossings
 
