@@ -19,19 +19,19 @@ every result and the curves.
 
 ## Results
 
-Sign-off figures come from the clean-clone `.ci/run` of this release (commit 78d59c4), on the extracted core with the bias, LO
+Sign-off figures come from the clean-clone `.ci/run` of this release (commit 9518cc0), on the extracted core with the bias, LO
 buffer, low-pass and comparator as schematics. Model figures come from the sign-off's `model` bench, whose
 parameters are taken from block benches around the extracted core at the same corner. The trim rows take six
 mismatch samples at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V at -40 C and 105 C.
 
 | Figure (specification limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_105c |
 |---|---|---|---|
-| Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.33 dB | 9.85 dB | 6.44 dB |
-| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | 0.71 dB | 0.92 dB | 0.53 dB |
+| Conversion gain, 100 MHz IF (at least 7 dB typical, 5 dB every corner) | 8.32 dB | 9.85 dB | 6.44 dB |
+| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | 0.71 dB | 0.93 dB | 0.54 dB |
 | Gain change at 100 mV peak differential at the pins (at most 1 dB) | 0.11 dB | 0.14 dB | 0.09 dB |
 | Gain change at 100 mV, four samples (own row, at most 1 dB) | | 0.143 to 0.152 dB | |
 | Power with the LO buffer (at most 6 mW, typical) | 5.51 mW | | |
-| LO at the IF output, 16 samples (at most 10 mV peak differential) | 0.11 to 1.97 mV | | |
+| LO at the IF output, 16 samples (at most 10 mV peak differential) | 0.11 to 1.96 mV | | |
 | Trim reach from mid-scale, 6 samples (at least 20 mV) | 21.52 to 21.85 mV | 21.13 to 21.53 mV | 21.84 to 22.11 mV |
 | Trim step, 6 samples (at most 1.5 mV) | 1.389 to 1.410 mV | 1.363 to 1.389 mV | 1.410 to 1.427 mV |
 | Trim reach at 105 C, 6 samples (own row, at least 20 mV) | | 20.53 to 20.79 mV | |
@@ -42,15 +42,15 @@ mismatch samples at 27 C and 1.2 V, and the held figure covers 1.08 V and 1.32 V
 | Offset after the search, 6 samples (at most 5 mV) | 0.26 to 1.73 mV | 0.06 to 1.67 mV | 0.10 to 1.85 mV |
 | Offset with the code held, 6 samples (at most 8 mV) | 0.35 to 1.98 mV | 0.49 to 2.05 mV | 0.20 to 2.07 mV |
 | Start-up: every bias line within 1% after a 1 us supply ramp (own row, at most 2 us) | 1.37 us | 1.49 us | 1.35 us |
-| Model gain less transistor gain (at most 0.5 dB) | 0.103 dB | 0.130 dB | 0.067 dB |
+| Model gain less transistor gain (at most 0.5 dB) | 0.105 dB | 0.133 dB | 0.069 dB |
 | Model gain (own row, at least 7 dB typical) | 8.43 dB | | |
-| Model gain change at 100 mV and 300 mV against `compress`, signed (own row, within 25%) | 1.6% | 1.3% | 0.5% |
+| Model gain change at 100 mV and 300 mV against `compress`, signed (own row, within 25%) | 1.6% | 1.4% | 0.5% |
 | Model two-tone products against the whole mixer, 40 mV a tone (own row, within 1.5 dB) | 0.82 dB | | |
 | IIP3 in 100 ohm differential, model (stretch, at least 0 dBm) | 4.0 dBm | 2.8 dBm | 6.5 dBm |
 | DSB noise figure, estimate from .noise (stretch, at most 14 dB) | 6.9 dB | 5.5 dB | 8.5 dB |
 | Trim logic testbench failures, unknown outputs after reset (0, 0) | 0, 0 | | |
 | Trim logic flow: setup slack at slow, hold slack at fast, routing violations (5% derate) | 8.98 ns, 0.12 ns, 0 | | |
-| Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.33 dB | 9.85 dB | 6.44 dB |
+| Conversion gain around the extracted core, drawn-core configuration (at least 5 dB) | 8.32 dB | 9.85 dB | 6.44 dB |
 
 The transistors' IIP3 from the linearity record is 3.71 dBm at tt, 1.93 dBm at ss and 6.22 dBm at ff, 0.30 dB,
 0.94 dB and 0.24 dB below the model's stretch figures (Linearity record).
@@ -225,7 +225,7 @@ their RC pole and the drawn wiring adds about 40 fF to each. The issue's 2% agre
 mixer runs the extracted buffer, where `headroom` sees the same wiring, and the estimate in `spice/sutmix.sp` must
 go at the same time. The low-pass row runs in the whole mixer around the extracted core. Its PMOS switches were
 widened from 8 um to 16 um, because at 1.08 V and -40 C the NMOS has about 0.32 V of drive and the gate was 980 ohm
-on, which gave 6.74 ns at ss. The figures are from `signoff run` of each configuration in the work tree.
+on, which gave 6.74 ns at ss. The figures are from the clean-clone CI run of this release (Release run).
 
 | Path (one side) | Ohm |
 |---|---|
@@ -511,19 +511,22 @@ search with the logic, which ends at `done`, and the residual and the four held 
 
 That estimates 181 CPU minutes for the whole sign-off, against the 200 allowed, up from 165 in the previous
 measurement. The model's longer two-tone transient adds about 7.5 of that, and most of the rest is the trim, which
-ran 10% slower on the busier machine. The model's cost is taken at tt, where it adds that transient of
+ran 10% slower on the busier machine. The buffer's and the low-pass's own configurations add about 1.0 and
+1.6 CPU minutes (a whole `signoff run -j 2` of each, in the block branches' work trees). The model's cost is taken at tt, where it adds that transient of
 120 ns twice, so the estimate is high for its other corners. Keeping the DAC's units one device a finger makes
 every whole-mixer run about 1.6 times slower (`dac` 27.8 s to 43.6 s, `conv` 11.9 s to 20.7 s at tt on the bias
 branch, lumped against unmerged), and the trim carries most of that.
 
-The whole `.ci/run` ran once on this release's code (commit 78d59c4, before the figures in this README were
-filled in) in a clean clone, with an empty HOME and `CI=true`, timed by GNU time, on the eight-core work
-machine while `make crossings` and `make cputime` shared it. It ended with exit code 0 after 32 min 32 s wall, with
-10,048 s user and 80 s system CPU time (169 CPU minutes). That includes making the venv, pytest (230 passed), the
-drawn core's checks and both sign-offs: `SIGNOFF PASS` for `signoff/sutmix.toml` (25 of 25 rows, 4 of 4 faults)
-and for `signoff/sutmix_core.toml` (lock, DRC, LVS, extraction, the gain row at three corners and the layout
-fault). It was not run on two cores. At 169 CPU minutes, two cores would need about 85 minutes, within the 120
-minutes allowed, but that is an estimate.
+The whole `.ci/run` ran on this release's code (commit 9518cc0, before these figures were filled in) in a clean
+clone, with an empty HOME and `CI=true`, timed by GNU time, on the eight-core work machine. It ended with exit code
+0 after 31 min 44 s wall, with 9,343 s user and 77 s system CPU time (157 CPU minutes). That includes making the
+venv, pytest (339 passed), the drawn blocks' checks and every configuration in `signoff/`, each ending in
+`SIGNOFF PASS`: `signoff/sutmix.toml` (25 of 25 rows, 4 of 4 faults), `signoff/sutmix_core.toml` (lock, LEF, DRC,
+LVS, extraction, the gain row at three corners and the layout fault), `signoff/sutmix_lobuf.toml` and
+`signoff/sutmix_lpf.toml` (lock, LEF, DRC, LVS, extraction and their row at three corners). An earlier run of
+commit 78d59c4, before the drawn buffer and low-pass, took 169 CPU minutes while other runs shared the machine.
+It was not run on two cores. At 157 CPU minutes, two cores would need about 80 minutes, within the 120 minutes
+allowed, but that is an estimate.
 
 ## Release run
 

@@ -72,23 +72,23 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, worst-case passives, 1.08 V
 passives, 1.32 V, 105 C). "Extracted" means the drawn core from its extracted netlist with the bias, LO buffer,
 low-pass and comparator as schematics. "Model" means the Python model (`sutmix/model.py`) with its parameters
 taken from block benches around the extracted core at the same corner. Sign-off figures come from the clean-clone
-`.ci/run` of this release (commit 78d59c4). The model's long records come from `make model` on commit 70a8e94
+`.ci/run` of this release (commit 9518cc0). The model's long records come from `make model` on commit 70a8e94
 and the linearity record from `make linearity` on commit 2362531, whose signal path is this release's.
 
 | Figure (specification limit) | Source | tt | ss | ff |
 |---|---|---|---|---|
-| Conversion gain, 100 MHz IF (at least 7 dB at tt, 5 dB at every corner) | extracted | 8.33 dB | 9.85 dB | 6.44 dB |
-| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | extracted | 0.71 dB | 0.92 dB | 0.53 dB |
+| Conversion gain, 100 MHz IF (at least 7 dB at tt, 5 dB at every corner) | extracted | 8.32 dB | 9.85 dB | 6.44 dB |
+| Gain at 200 MHz IF against 100 MHz (at most 3 dB) | extracted | 0.71 dB | 0.93 dB | 0.54 dB |
 | Gain change at 100 mV peak differential (at most 1 dB) | extracted | 0.11 dB | 0.14 dB | 0.09 dB |
 | Power with the LO buffer (at most 6 mW at tt) | extracted | 5.51 mW | | |
-| LO at the IF output, 16 mismatch samples (at most 10 mV peak differential) | extracted | 0.11 to 1.97 mV | | |
+| LO at the IF output, 16 mismatch samples (at most 10 mV peak differential) | extracted | 0.11 to 1.96 mV | | |
 | Trim reach from mid-scale, 6 samples (at least 20 mV) | extracted | 21.52 to 21.85 mV | 21.13 to 21.53 mV | 21.84 to 22.11 mV |
 | Trim step, 6 samples (at most 1.5 mV) | extracted | 1.389 to 1.410 mV | 1.363 to 1.389 mV | 1.410 to 1.427 mV |
 | IF offset before trim, 6 samples (reported) | extracted | 0.32 to 3.93 mV | 0.27 to 4.19 mV | 0.35 to 3.61 mV |
 | Offset after the search at 27 C, 1.2 V, 6 samples (at most 5 mV) | extracted | 0.26 to 1.73 mV | 0.06 to 1.67 mV | 0.10 to 1.85 mV |
 | Offset with the code held over supply and temperature, 6 samples (at most 8 mV) | extracted | 0.35 to 1.98 mV | 0.49 to 2.05 mV | 0.20 to 2.07 mV |
 | Start-up, every bias line within 1% after a 1 us supply ramp (at most 2 us) | extracted | 1.37 us | 1.49 us | 1.35 us |
-| Model gain less transistor gain (at most 0.5 dB) | model and extracted | 0.103 dB | 0.130 dB | 0.067 dB |
+| Model gain less transistor gain (at most 0.5 dB) | model and extracted | 0.105 dB | 0.133 dB | 0.069 dB |
 | IIP3 in 100 ohm differential (stretch, at least 0 dBm) | extracted, `make linearity` | 3.71 dBm | 1.93 dBm | 6.22 dBm |
 | IIP3 in 100 ohm differential | model | 4.0 dBm | 2.8 dBm | 6.5 dBm |
 | Input 1 dB compression point | extracted, `make linearity` | 288 mV (-3.8 dBm) | 200 mV (-7.0 dBm) | 373 mV (-1.6 dBm) |
