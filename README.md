@@ -225,7 +225,7 @@ their RC pole and the drawn wiring adds about 40 fF to each. The issue's 2% agre
 mixer runs the extracted buffer, where `headroom` sees the same wiring, and the estimate in `spice/sutmix.sp` must
 go at the same time. The low-pass row runs in the whole mixer around the extracted core. Its PMOS switches were
 widened from 8 um to 16 um, because at 1.08 V and -40 C the NMOS has about 0.32 V of drive and the gate was 980 ohm
-on, which gave 6.74 ns at ss. The figures are from the clean-clone CI run of this release (Release run).
+on, which gave 6.74 ns at ss. The figures are from the clean-clone CI run of this release (CPU time).
 
 | Path (one side) | Ohm |
 |---|---|
