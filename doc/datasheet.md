@@ -151,7 +151,30 @@ IF spectrum at tt around this release's extracted core (`make typ`), two RF tone
 
 ![IF spectrum](typ_spectrum.png)
 
+## Layout
+
+The core, the LO buffer and the low-pass are drawn, each with a LEF abstract (`build/lef/`, made by `make`). The
+comparator and the bias are schematics in this release. The whole mixer is signed off with the core extracted and
+the other blocks as schematics. The buffer and the low-pass are signed off on their own, extracted.
+
+| Block | Size | Area |
+|---|---|---|
+| sutmix_core | 225.4 x 135.9 um | 30,620 um2 |
+| sutmix_lobuf | 146.0 x 124.7 um | 18,200 um2 |
+| sutmix_lpf | 203.1 x 45.1 um | 9,150 um2 |
+
 The drawn core (`make core.gds`): load resistors and bleeds at the top, then the IF filter capacitors, the quad,
 the transconductor pair and the DAC array, with the RF couplers at the outer edges.
 
 ![Core layout](core_layout.png)
+
+The LO buffer (`make sutmix_lobuf.gds`): couplers at the left and right edges, the input pair and loads A B B A
+over the tail row, and `gp`/`gn` leaving the right edge as a pair.
+
+![LO buffer layout](sutmix_lobuf_layout.png)
+
+The low-pass (`make sutmix_lpf.gds`): the two RC halves mirrored about the axis, the switches side by side on it,
+and the 100 kohm hold resistors across the whole width.
+
+![Low-pass layout](sutmix_lpf_layout.png)
+
