@@ -324,17 +324,23 @@ def check_ties(found):
         raise SystemExit(f"not through metal: {'; '.join(wrong)}")
 
 
-def path_table(paths, itf):
-    """Print each path's squares, cuts and ohms, and stop on any path of 1 ohm or more."""
+def path_table(paths, itf, whole=False):
+    """Print each path's squares, cuts and ohms, and return those of 1 ohm or more.
+
+    A path is one half of a net drawn as two mirrored halves in parallel, or with whole set, a net of its own
+    (twice the half that resistance() returns)."""
     ohms_per = kit_resistance(itf.read_text())
-    print(f"Path resistance from {itf} (RPSQ, RPV); squares and cuts of one half, ohm of both halves in parallel")
-    print(f"{'path':36} {'squares':28} {'cuts':52} {'ohm':>6}")
+    shown = "squares, cuts and ohm of one side's whole path" if whole else \
+        "squares and cuts of one half, ohm of both halves in parallel"
+    print(f"Path resistance from {itf} (RPSQ, RPV); {shown}")
+    print(f"{'path':44} {'squares':28} {'cuts':52} {'ohm':>6}")
     worst = []
     for name, steps in paths.items():
-        squares, cuts, ohms = resistance(steps, ohms_per)
+        squares, cuts, half = resistance(steps, ohms_per)
+        ohms = 2 * half if whole else half
         metal = ", ".join(f"{NAMES[layer]} {value:.1f}" for layer, value in squares.items())
         vias = ", ".join(f"{NAMES[layer]} {value:g}" for layer, value in cuts.items())
-        print(f"{name:36} {metal:28} {vias:52} {ohms:6.3f}")
+        print(f"{name:44} {metal:28} {vias:52} {ohms:6.3f}")
         if ohms >= 1:
             worst.append(f"{name} ({ohms:.3f} ohm)")
     return worst

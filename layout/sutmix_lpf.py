@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from layout import drawing
-from layout.drawing import ITF, Mos, box, drawn_cuts, label, pcell, place, ptap_ring, snap, tap_fit, via
+from layout.drawing import ITF, Mos, box, drawn_cuts, label, path_table, pcell, place, ptap_ring, snap, tap_fit, via
 
 SIDES = (-1, 1)  # left (P side) and right (N side)
 STDCELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -164,22 +164,10 @@ def draw():
 
 
 def report(paths, holds, itf):
-    """Print each whole path's squares, cuts and ohms, and stop on a signal path of 1 ohm or more.
-
-    The shared path table halves its ohms for a net drawn as two mirrored halves in parallel. Here each side
-    is a net of its own, so a path is taken whole (twice the half that resistance() returns)."""
-    ohms_per = drawing.kit_resistance(itf.read_text())
-    print(f"Path resistance from {itf} (RPSQ, RPV); squares, cuts and ohm of one side's whole path")
-    print(f"{'path':44} {'squares':28} {'cuts':44} {'ohm':>6}")
-    worst = []
-    for group, found in (("", paths), (" (hold, in series with 100 kohm)", holds)):
-        for name, steps in found.items():
-            squares, cuts, half = drawing.resistance(steps, ohms_per)
-            metal = ", ".join(f"{drawing.NAMES[layer]} {value:.1f}" for layer, value in squares.items())
-            vias = ", ".join(f"{drawing.NAMES[layer]} {value:g}" for layer, value in cuts.items())
-            print(f"{name + group:44} {metal:28} {vias:44} {2 * half:6.3f}")
-            if found is paths and 2 * half >= 1:
-                worst.append(f"{name} ({2 * half:.3f} ohm)")
+    """Each side of the low-pass is a net of its own, so its paths are taken whole. The hold paths run in series
+    with 100 kohm and are printed only."""
+    worst = path_table(paths, itf, whole=True)
+    path_table({f"{name} (hold, in series with 100 kohm)": steps for name, steps in holds.items()}, itf, whole=True)
     if worst:
         raise SystemExit(f"paths of 1 ohm or more: {', '.join(worst)}")
 

@@ -126,6 +126,15 @@ def test_the_table_stops_the_build_at_one_ohm(tmp_path, capsys):
         core.report({"long": [("run", "m1", 20, 1)]}, placed, (0, 0), itf)
 
 
+def test_a_whole_path_counts_twice_the_parallel_halves(tmp_path):
+    itf = tmp_path / "stack.itf"
+    itf.write_text(STACK)
+    # 12 squares of Metal1 at 0.110 ohm: 0.66 ohm as two halves in parallel, 1.32 ohm as one side's whole path
+    steps = {"side": [("run", "m1", 12, 1)]}
+    assert drawing.path_table(steps, itf) == []
+    assert drawing.path_table(steps, itf, whole=True) == ["side (1.320 ohm)"]
+
+
 # DAC centroids
 
 def test_centroids_are_offsets_from_the_centre():
