@@ -110,6 +110,7 @@ def lobuf_row(folder):
             "gate_dc_v": (measure.mean(time, plus) + measure.mean(time, minus)) / 2,
             "balance_mv": (measure.tone(time, plus, LO_HZ) - measure.tone(time, minus, LO_HZ)) * 1e3}
 
+
 def least_margin(figures):
     """The device with the least VDS - VDSAT among the headroom bench's printed margins."""
     margins = {name[:-len("_margin_v")]: value for name, value in figures.items() if name.endswith("_margin_v")}
@@ -207,6 +208,14 @@ LPF_PHASES = {"reset": (10e-9, (13e-9, 19e-9, 25e-9)), "latched": (45e-9, (48e-9
 LPF_HALF_WINDOW_S = 0.5e-9
 
 
+def level_at(time, value, centre):
+    return measure.mean(*measure.window(time, value, centre - LPF_HALF_WINDOW_S, centre + LPF_HALF_WINDOW_S))
+
+
+def level_before(time, value, step_at):
+    return measure.mean(*measure.window(time, value, step_at - 2.5e-9, step_at - 0.5e-9))
+
+
 def three_point(time, value, step_at, centres):
     """Time constant of the tail A + B exp(-t / tau) from its means over three equally spaced windows, and the
     step from the level just before step_at to the final level A.
@@ -214,9 +223,8 @@ def three_point(time, value, step_at, centres):
     The three windows need no settled final level, so the residue of an earlier step or of a strobe's kick,
     which decays with the same pole, drops out as well. The first window lies well past the DAC's edge and the
     IF pole ahead of the low-pass."""
-    first, middle, last = (measure.mean(*measure.window(time, value, centre - LPF_HALF_WINDOW_S,
-                                                        centre + LPF_HALF_WINDOW_S)) for centre in centres)
-    before = measure.mean(*measure.window(time, value, step_at - 2.5e-9, step_at - 0.5e-9))
+    first, middle, last = (level_at(time, value, centre) for centre in centres)
+    before = level_before(time, value, step_at)
     near, far = middle - first, last - middle
     if not (abs(near) > 1e-4 and near * far > 0 and abs(far) < abs(near)):
         raise measure.MeasurementError(f"not a settling tail: steps of {near * 1e3:.4g} mV and {far * 1e3:.4g} mV")
@@ -243,11 +251,11 @@ def lpf(folder):
     found = {}
     for phase, (step_at, centres) in LPF_PHASES.items():
         tau, step = three_point(time, smooth, step_at, centres)
-        source_step = (measure.mean(*measure.window(time, source, centres[2] - LPF_HALF_WINDOW_S, centres[2] + LPF_HALF_WINDOW_S))
-                       - measure.mean(*measure.window(time, source, step_at - 2.5e-9, step_at - 0.5e-9)))
+        source_step = level_at(time, source, centres[2]) - level_before(time, source, step_at)
         found |= {f"tau_{phase}_ns": tau * 1e9, f"step_{phase}_mv": abs(step) * 1e3,
                   f"if_step_{phase}_mv": abs(source_step) * 1e3}
     return {"tau_ns": found["tau_reset_ns"], **found}
+
 
 BENCHES = {"conv": conv, "compress": compress, "lo_leak": lo_leak, "dac": dac, "noise": noise, "headroom": headroom,
            "startup": startup, "lobuf_row": lobuf_row, "lpf": lpf}
