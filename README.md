@@ -123,8 +123,9 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so `ben
 thermal noise in `.noise`. Sign-off's notes call the two stretch rows (raw offset and noise figure) measured on
 the schematic, but their run folders show the extracted core in the netlist they simulated.
 
-Nothing stays open in `signoff/pending`. The trim step and reach have thin margins at two crossings, so they are
-held on their 24-sample spread as well (Mismatch record).
+One item stays open in `signoff/pending`: the low-pass row reads its time constant with the comparator in reset,
+and with the comparator latched it is 7.43 ns at ss against 6 ns (Drawn blocks). The trim step and reach have thin
+margins at two crossings, so they are held on their 24-sample spread as well (Mismatch record).
 
 `make typ` at tt_1v20_27c around the extracted core gave 8.33 dB against 10.84 dB for (2/pi) gm RL, with
 gm = 12.22 mS of one transconductor device at 0.961 mA (on the transconductor's own bench, its drains held at the
