@@ -220,6 +220,12 @@ wiring, bias or model branch of this work before the three were merged, the row 
      - Each bit takes the free pair of sites nearest the array's centre, bit 0 first.
      - The layout script prints each bit's centroid offset (bit 0 P to N 13.68 um, bits 1 to 4 centred), a test
        of the pairing, and the ``dac`` rows.
+   * - L6
+     - The datasheet did not say that extracted figures hold for finger-merged netlists; Magic's one-finger
+       devices read about 0.5 dB less gain.
+     - integrators' post-layout gain
+     - The datasheet's Results and the README name the form and why.
+     - None: documents only.
    * - P2
      - A compression row on magnitudes within 0.1 dB passed the first model, which expanded where the
        transistors compress, at every corner.

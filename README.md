@@ -191,15 +191,17 @@ wide-metal spacing violation (smallest wide-line space 0.40 um on Metal4 against
 scripts (`layout/kit_rules.py`) fail on a violation, and `tests/test_kit_rules.py` draws small cells with known
 violations for each.
 
-Magic writes one device a finger (306 in the core). When the core was first drawn, that made `conv` 1.9 times
-slower than on the schematic and read 0.54 dB low against the same netlist with the fingers of each device merged. Sign-off therefore simulates
-`build/extracted/sutmix_core_merged.spice`, which `layout/merge_fingers.py` makes from Magic's netlist with every
-wiring capacitor kept, and which sign-off holds to the schematic and to Magic's capacitance. The DAC's
-10 um units and their reference units stay one device a finger, so that each unit draws its own mismatch as in
-the schematic, which leaves 115 devices in the merged netlist and makes every whole-mixer run about 1.6 times
-slower than with each bit lumped (see CPU time). The planted layout
-fault (`tests/faults/core_bleed_via_missing.patch`, a Via2 left out between the N-side bleed drains and `xn`) is
-caught by LVS.
+Magic writes one device a finger (306 in the core). The kit's sg13_lv model divides its outer fringe capacitance by
+`ng`, so sixteen one-finger devices carry more gate and drain capacitance than the one sixteen-finger device that
+the schematic and the kit's PCells describe. When the core was first drawn, Magic's netlist read 0.54 dB low in
+`conv` against the same netlist with the fingers of each device merged, and ran 1.9 times slower than the
+schematic. Sign-off therefore simulates `build/extracted/sutmix_core_merged.spice`, which `layout/merge_fingers.py`
+makes from Magic's netlist with every wiring capacitor kept, and which sign-off holds to the schematic and to
+Magic's capacitance. The DAC's 10 um units and their reference units stay one device a finger, so that each unit
+draws its own mismatch as in the schematic, which leaves 115 devices in the merged netlist and makes every
+whole-mixer run about 1.6 times slower than with each bit lumped (see CPU time). The planted layout fault
+(`tests/faults/core_bleed_via_missing.patch`, a Via2 left out between the N-side bleed drains and `xn`) is caught
+by LVS.
 
 ![Core layout](doc/core_layout.png)
 

@@ -70,10 +70,14 @@ procedure on the transistors at typical and prints the code it read back.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, worst-case passives, 1.08 V, -40 C) and fast (ff, best-case
 passives, 1.32 V, 105 C). "Extracted" means the drawn core from its extracted netlist with the bias, LO buffer,
-low-pass and comparator as schematics. "Model" means the Python model (`sutmix/model.py`) with its parameters
-taken from block benches around the extracted core at the same corner. Sign-off figures come from the clean-clone
-`.ci/run` of this release (commit 9518cc0). The model's long records come from `make model` on commit 70a8e94
-and the linearity record from `make linearity` on commit 2362531, whose signal path is this release's.
+low-pass and comparator as schematics. Extracted netlists have the fingers of each transistor merged into one
+device of `ng` fingers, as in the schematic (`layout/merge_fingers.py`). The kit's sg13_lv model divides its outer
+fringe capacitance by `ng`, so a netlist of one device a finger, as Magic writes it, reads more gate and drain
+capacitance and about 0.54 dB less gain (README, The drawn core). Post-layout runs of the drawn blocks must merge
+their fingers the same way. "Model" means the Python model (`sutmix/model.py`) with its parameters taken from block
+benches around the extracted core at the same corner. Sign-off figures come from the clean-clone `.ci/run` of this
+release (commit 9518cc0). The model's long records come from `make model` on commit 70a8e94 and the linearity
+record from `make linearity` on commit 2362531, whose signal path is this release's.
 
 | Figure (specification limit) | Source | tt | ss | ff |
 |---|---|---|---|---|
@@ -155,7 +159,8 @@ IF spectrum at tt around this release's extracted core (`make typ`), two RF tone
 
 The core, the LO buffer and the low-pass are drawn, each with a LEF abstract (`build/lef/`, made by `make`). The
 comparator and the bias are schematics in this release. The whole mixer is signed off with the core extracted and
-the other blocks as schematics. The buffer and the low-pass are signed off on their own, extracted.
+the other blocks as schematics. The buffer and the low-pass are signed off on their own, extracted with their
+fingers merged.
 
 | Block | Size | Area |
 |---|---|---|
